@@ -1,0 +1,42 @@
+# fracdelay-sizer flow; each step reads the previous step's files under build/
+
+PYTHON ?= .venv/bin/python
+BUILD := build
+CELLS := vtc_ramp
+
+.PHONY: all lut size netlists layout views signoff datasheet bless test clean
+
+all: netlists layout
+
+lut:
+	@echo "lookup tables are not built yet (pending row sizer:lut)" >&2; exit 1
+
+$(BUILD)/sizing/vtc_ramp.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
+	$(PYTHON) -m fracdelay_sizer size
+
+size: $(BUILD)/sizing/vtc_ramp.json
+
+netlists: size
+	$(PYTHON) -m fracdelay_sizer netlists
+
+layout: size
+	$(PYTHON) -m fracdelay_sizer.layout $(CELLS)
+
+views:
+	@echo "views are not built yet (pending rows views:*)" >&2; exit 1
+
+signoff: netlists layout
+	signoff run signoff/vtc.toml
+
+datasheet:
+	@echo "the datasheet is not built yet (pending row views:vtc_datasheet)" >&2; exit 1
+
+# Developer target, never run in CI: copies the rebuilt netlists over the committed ones.
+bless: netlists
+	$(PYTHON) -m fracdelay_sizer bless
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,69 @@
+"""Command line of the sizing tool: python -m fracdelay_sizer STEP."""
+
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import benches, kit, netlist, ngspice, paper, sizing
+
+CELLS = ("vtc_ramp",)
+
+
+def numbers(arguments):
+    inputs = sizing.load_inputs(arguments.inputs)
+    for name, value in paper.from_inputs(inputs["converter"]).table().items():
+        print(f"{name} = {value:.6g}")
+
+
+def size(arguments):
+    inputs = sizing.load_inputs(arguments.inputs)
+    corners = kit.corners(arguments.limits)
+    record = sizing.size_ramp(inputs, corners, Path(arguments.build) / "sizing" / "work")
+    sizing.write(record, Path(arguments.build) / "sizing" / "vtc_ramp.json")
+    for entry in record["steps"]:
+        print(f"{entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
+
+
+def netlists(arguments):
+    for cell in CELLS:
+        record = sizing.read(Path(arguments.build) / "sizing" / f"{cell}.json")
+        path = Path(arguments.build) / "cells" / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist.render(record))
+        print(f"wrote {path}")
+    path = Path(arguments.build) / "cells" / "vtc_params.spice"
+    path.write_text(benches.render(sizing.load_inputs(arguments.inputs)))
+    print(f"wrote {path}")
+
+
+def bless(arguments):
+    for cell in CELLS:
+        built = Path(arguments.build) / "cells" / f"{cell}.spice"
+        if not built.is_file():
+            raise netlist.NetlistError(f"{built} is missing; run make netlists")
+        committed = Path("cells") / cell / f"{cell}.spice"
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, committed)
+        print(f"copied {built} to {committed}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fracdelay_sizer")
+    parser.add_argument("--inputs", default="sizing/vtc.toml")
+    parser.add_argument("--limits", default="signoff/vtc.limits.toml")
+    parser.add_argument("--build", default="build")
+    steps = parser.add_subparsers(dest="step", required=True)
+    for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
+        steps.add_parser(name).set_defaults(function=function)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.function(arguments)
+    except (kit.KitError, ngspice.SimulationError, sizing.SizingError, netlist.NetlistError, paper.InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+"""Figures of the VTC benches, computed from the waveforms that the decks write."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from . import benches, paper, sizing
+
+SAMPLE_S = 0.5e-9
+SLOPE_WINDOW_S = 5e-9
+COMPLIANCE_DROP = 0.05
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass
+class Ramp:
+    inl_pct: float
+    slope_v_per_us: float
+    ab_time_ns: float
+    compliance_v: float
+
+
+def read_waveform(path, names):
+    """Time and the named vectors of an ngspice raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform {path} is missing")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        time = np.asarray(raw.get_trace("time").get_wave(), dtype=float)
+        vectors = [np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names]
+    except Exception as error:  # spicelib raises many kinds on a damaged file
+        raise MeasureError(f"waveform {path} can't be read: {error}") from None
+    if time.size < 3:
+        raise MeasureError(f"waveform {path} holds {time.size} points")
+    if not all(np.all(np.isfinite(vector)) for vector in [time, *vectors]):
+        raise MeasureError(f"waveform {path} holds values that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"waveform {path} has a time column that goes back")
+    return time, vectors
+
+
+def rising_crossing(time, voltage, level, after):
+    """First instant after a given time at which the voltage rises through a level."""
+    start = np.searchsorted(time, after)
+    below = voltage[start:-1] < level
+    above = voltage[start + 1:] >= level
+    hits = np.nonzero(below & above)[0]
+    if hits.size == 0:
+        raise MeasureError(f"the waveform never rises through {level:.4g} V after {after * 1e9:.1f} ns")
+    i = start + hits[0]
+    return time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / (voltage[i + 1] - voltage[i])
+
+
+def ramp_figures(time, voltage, start, low, high, ramp_time):
+    """Endpoint-fit INL between the crossings of low and high, slope, A-to-B time and compliance."""
+    t_low = rising_crossing(time, voltage, low, start)
+    t_high = rising_crossing(time, voltage, high, t_low)
+    if t_high > start + ramp_time:
+        raise MeasureError(f"the ramp reaches {high:.4g} V only {(t_high - start) * 1e9:.1f} ns after START")
+
+    instants = t_low + SAMPLE_S * np.arange(int(np.floor((t_high - t_low) / SAMPLE_S)) + 1)
+    samples = np.interp(instants, time, voltage)
+    line = low + (high - low) * (instants - t_low) / (t_high - t_low)
+    deviation = samples - line
+    inl = 100 * np.max(np.abs(deviation)) / (high - low)
+    slope = (high - low) / (t_high - t_low)
+
+    # compliance is where the local slope has fallen 5 % below the A-to-B slope
+    end = min(start + ramp_time, time[-1]) - SLOPE_WINDOW_S / 2
+    later = time[(time >= t_high) & (time <= end)]
+    if later.size < 2:
+        raise MeasureError("the waveform has no points between B and the end of the ramp")
+    local = (np.interp(later + SLOPE_WINDOW_S / 2, time, voltage) - np.interp(later - SLOPE_WINDOW_S / 2, time, voltage)) / SLOPE_WINDOW_S
+    low_slope = np.nonzero(local < (1 - COMPLIANCE_DROP) * slope)[0]
+    if low_slope.size == 0:
+        raise MeasureError("the ramp never reaches compliance before START falls")
+    compliance = float(np.interp(later[low_slope[0]], time, voltage))
+    return Ramp(inl, slope * 1e-6, (t_high - t_low) * 1e9, compliance)
+
+
+def ramp(folder, inputs):
+    time, (voltage,) = read_waveform(Path(folder) / "ramp.raw", ["v(ramp)"])
+    numbers = paper.from_inputs(inputs["converter"])
+    start = benches.cycle_start(inputs, 3)
+    return ramp_figures(time, voltage, start, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="fracdelay_sizer.measure")
+    parser.add_argument("bench", choices=["ramp"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--inputs", default="sizing/vtc.toml")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = ramp(arguments.folder, sizing.load_inputs(arguments.inputs))
+    except (MeasureError, sizing.SizingError, paper.InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in vars(figures).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

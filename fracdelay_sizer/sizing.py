@@ -1,0 +1,172 @@
+"""First-cut sizing of the ramp generator from the PPM ADC paper's equations (Section III-A).
+
+The gm/ID lookup tables will replace the probe below. Until then, the current density at a
+chosen gm/ID comes from one DC sweep of the kit's device at the typical corner.
+"""
+
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, ngspice, paper
+
+BOLTZMANN = 1.380649e-23
+GRID_UM = 0.01
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_PERIMETER_F_PER_UM = 40e-18
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+def snap(value_um):
+    return round(round(value_um / GRID_UM) * GRID_UM, 2)
+
+
+def load_inputs(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing inputs {path} are missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing inputs {path} can't be read: {error}") from None
+
+
+def mim_side_um(capacitance):
+    """Side of a square cap_cmim, from its area and perimeter terms."""
+    a, b = MIM_AREA_F_PER_UM2, 4 * MIM_PERIMETER_F_PER_UM
+    return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+
+
+def probe_deck(device, length_um, vds, corner):
+    # source and bulk at ground; a pMOS is driven with negative gate and drain voltages
+    sign = -1 if device.endswith("pmos") else 1
+    return "\n".join([
+        f"first-cut probe {device} l={length_um}u", *kit.model_lines(corner), f".temp {corner.temp}",
+        f"vd d 0 {sign * vds}", "vg g 0 0",
+        f"xm1 d g 0 0 {device} w=1u l={length_um}u ng=1 m=1",
+        ".control", "set num_threads=1", f"dc vg 0 {sign * corner.vdd} {sign * 0.005}",
+        f"wrdata probe.txt {-sign}*i(vd)", ".endc", ".end", ""])
+
+
+def density_at(device, gm_id, length_um, vds, corner, folder):
+    """Drain current per um of width at a given gm/ID, from a DC sweep of a 1 um wide device."""
+    ngspice.run(probe_deck(device, length_um, vds, corner), folder, "probe")
+    path = Path(folder) / "probe.txt"
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SizingError(f"probe result {path} can't be read: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 10:
+        raise SizingError(f"probe result {path} has too few points")
+    vgs, current = np.abs(data[:, 0]), data[:, 1]
+    keep = current > 1e-12
+    vgs, current = vgs[keep], current[keep]
+    ratio = np.gradient(np.log(current), vgs)
+    if not ratio.min() < gm_id < ratio.max():
+        raise SizingError(f"gm/ID {gm_id} is outside {ratio.min():.1f} to {ratio.max():.1f} for {device} l={length_um}u")
+    # gm/ID falls as VGS rises past weak inversion, so search from the high side
+    falling = np.argmax(ratio)
+    index = falling + np.argmax(ratio[falling:] <= gm_id)
+    return float(np.interp(gm_id, ratio[index:index - 2:-1], current[index:index - 2:-1]))
+
+
+def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
+    return {"name": name, "model": model, "pins": {"d": drain, "g": gate, "s": source, "b": bulk},
+            "w_um": snap(snap(finger_um) * fingers), "l_um": snap(length_um), "ng": fingers}
+
+
+def size_ramp(inputs, corners, work):
+    """Device list and reasoning of the ramp generator."""
+    numbers = paper.from_inputs(inputs["converter"])
+    choice = inputs["ramp"]
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise SizingError("the corners name no tt")
+    steps = []
+
+    def step(what, equation, value, unit):
+        steps.append({"step": what, "equation": equation, "value": value, "unit": unit})
+        return value
+
+    hottest = max(corner.temp for corner in corners)
+    kt = BOLTZMANN * (hottest + 273.15)
+    minimum = step("ramp capacitance for kT/C", "C >= k T_max / v_ktc^2", kt / choice["ktc_noise_v"] ** 2, "F")
+    slope = numbers.slope_v_per_s
+    ratio = step("mirror ratio", "N = ceil(C s / (ibias step)) step",
+                 math.ceil(minimum * slope / choice["ibias_a"] / choice["mirror_step"] - 1e-9) * choice["mirror_step"], "")
+    current = step("ramp current", "I = N ibias", ratio * choice["ibias_a"], "A")
+    total = step("ramp-node capacitance", "C = I / s", current / slope, "F")
+    mim = step("ramp MIM", "C_mim = C - C_comparator - C_parasitic",
+               total - choice["comparator_input_f"] - choice["ramp_parasitic_f"], "F")
+
+    vdd_min = min(corner.vdd for corner in corners)
+    source_vdsat = 2 / choice["source_gm_id"]
+    cascode_vdsat = 2 / choice["cascode_gm_id"]
+    headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V")
+    needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V")
+    margin = step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4", headroom - needed, "V")
+    if margin < choice["headroom_margin_v"]:
+        raise SizingError(f"headroom margin {margin:.3f} V is below {choice['headroom_margin_v']} V at VDD {vdd_min} V")
+
+    unit_current = choice["ibias_a"] / 2
+    units = round(2 * ratio)
+    folder = Path(work)
+    source_density = step("M4 current density", "I_D / W at gm/ID and L, tt probe",
+                          density_at("sg13_lv_pmos", choice["source_gm_id"], choice["source_l_um"],
+                                     choice["vds_probe_v"], typical, folder / "source"), "A/um")
+    cascode_density = step("M3 current density", "I_D / W at gm/ID and L, tt probe",
+                           density_at("sg13_lv_pmos", choice["cascode_gm_id"], choice["cascode_l_um"],
+                                      choice["vds_probe_v"], typical, folder / "cascode"), "A/um")
+    source_finger = step("M4 and M5 finger width", "W_unit = (ibias / 2) / density", unit_current / source_density, "um")
+    cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / density", unit_current / cascode_density, "um")
+
+    mim_side = step("ramp MIM side", "square cap_cmim", snap(mim_side_um(mim)), "um")
+    decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(choice["decoupling_f"])), "um")
+
+    devices = [
+        mos("m5", "sg13_lv_pmos", "x5", "ibias", "vdd", "vdd", source_finger, 2, choice["source_l_um"]),
+        mos("m6", "sg13_lv_pmos", "ibias", "ibias", "x5", "vdd", cascode_finger, 2, choice["cascode_l_um"]),
+        mos("m4", "sg13_lv_pmos", "x", "vbf", "vdd", "vdd", source_finger, units, choice["source_l_um"]),
+        mos("m3", "sg13_lv_pmos", "ramp", "ibias", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
+        mos("mf", "sg13_lv_pmos", "ibias", "vss", "vbf", "vdd", choice["filter_w_um"], 1, choice["filter_l_um"]),
+        mos("m2", "sg13_lv_nmos", "ramp", "start_b", "vss", "vss", choice["reset_w_um"], 1, choice["reset_l_um"]),
+        mos("mip", "sg13_lv_pmos", "start_b", "start", "vdd", "vdd", choice["inverter_p_w_um"], 1, choice["inverter_l_um"]),
+        mos("min", "sg13_lv_nmos", "start_b", "start", "vss", "vss", choice["inverter_n_w_um"], 1, choice["inverter_l_um"]),
+        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "ramp", "minus": "vss"}, "w_um": mim_side, "l_um": mim_side},
+        {"name": "c2", "model": "cap_cmim", "pins": {"plus": "vbf", "minus": "vdd"}, "w_um": decoupling_side, "l_um": decoupling_side},
+    ]
+    return {
+        "cell": "vtc_ramp",
+        "ports": ["vdd", "vss", "ibias", "start", "ramp"],
+        "devices": devices,
+        "numbers": numbers.table(),
+        "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
+                      "headroom_v": headroom, "saturation_v": needed},
+        "steps": steps,
+    }
+
+
+def write(record, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=2) + "\n")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing result {path} is missing; run make size")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizingError(f"sizing result {path} can't be read: {error}") from None
+    for key in ("cell", "ports", "devices"):
+        if key not in record:
+            raise SizingError(f"sizing result {path} has no {key}")
+    return record

@@ -1,0 +1,136 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from fracdelay_sizer import kit, measure, ngspice, paper
+
+A, B, SPAN = 0.09375, 0.69375, 0.6
+SLOPE = 2.4e6
+START = 2.5e-6
+RAMP_TIME = 500e-9
+CLAMP = 0.9
+
+
+def waveform(shape, step=0.1e-9):
+    """A ramp from START with a given shape in the elapsed time, clamped at CLAMP."""
+    time = np.arange(0, START + RAMP_TIME, step)
+    elapsed = np.clip(time - START, 0, None)
+    return time, np.minimum(shape(elapsed), CLAMP)
+
+
+def parabola_hand(bow):
+    """Crossings and hand INL of v = s t - c t^2; the chord deviation peaks at c (tb - ta)^2 / 4."""
+    def crossing(level):
+        return (SLOPE - np.sqrt(SLOPE ** 2 - 4 * bow * level)) / (2 * bow)
+    t_a, t_b = crossing(A), crossing(B)
+    return t_a, t_b, 100 * bow * (t_b - t_a) ** 2 / 4 / SPAN
+
+
+def bow_for(inl_pct):
+    """The c of v = s t - c t^2 that gives an INL, found by bisection on the hand formula."""
+    low, high = 1.0, 1e11
+    for _ in range(200):
+        middle = (low + high) / 2
+        if parabola_hand(middle)[2] < inl_pct:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def figures(time, voltage):
+    return measure.ramp_figures(time, voltage, START, A, B, RAMP_TIME)
+
+
+def test_straight_ramp():
+    result = figures(*waveform(lambda t: SLOPE * t))
+    assert result.inl_pct < 1e-6
+    assert result.slope_v_per_us == pytest.approx(2.4, rel=1e-6)
+    assert result.ab_time_ns == pytest.approx(250.0, rel=1e-6)
+    assert result.compliance_v == pytest.approx(CLAMP, abs=0.015)
+
+
+def test_quadratic_bow_against_hand_value():
+    bow = bow_for(0.05)
+    t_a, t_b, hand = parabola_hand(bow)
+    result = figures(*waveform(lambda t: SLOPE * t - bow * t * t))
+    assert result.inl_pct == pytest.approx(hand, rel=1e-3)
+    assert result.ab_time_ns == pytest.approx((t_b - t_a) * 1e9, rel=1e-6)
+    assert result.slope_v_per_us == pytest.approx(SPAN / (t_b - t_a) * 1e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("inl, past", [(0.1001, True), (0.0999, False)])
+def test_bow_either_side_of_the_limit(inl, past):
+    bow = bow_for(inl)
+    result = figures(*waveform(lambda t: SLOPE * t - bow * t * t))
+    assert bool(result.inl_pct > 0.1) is past
+
+
+def bumps(first, second):
+    """A straight ramp with a bump of the first height at a third of the span and the second at two thirds."""
+    width = 10e-9
+
+    def shape(t):
+        center_one, center_two = (A / SLOPE) + 250e-9 / 3, (A / SLOPE) + 500e-9 / 3
+        return (SLOPE * t + first * np.exp(-((t - center_one) / width) ** 2)
+                + second * np.exp(-((t - center_two) / width) ** 2))
+    return shape
+
+
+@pytest.mark.parametrize("first, second", [(0.5e-3, -0.7e-3), (-0.7e-3, 0.5e-3), (0.7e-3, -0.5e-3), (-0.5e-3, 0.7e-3)])
+def test_largest_deviation_of_either_sign_in_both_orders(first, second):
+    result = figures(*waveform(bumps(first, second)))
+    assert result.inl_pct == pytest.approx(100 * 0.7e-3 / SPAN, rel=2e-3)
+
+
+def test_ramp_that_never_reaches_b_fails():
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        figures(*waveform(lambda t: np.minimum(SLOPE * t, 0.6)))
+
+
+def test_ramp_that_never_reaches_compliance_fails():
+    time = np.arange(0, START + RAMP_TIME, 0.1e-9)
+    voltage = SLOPE * np.clip(time - START, 0, None)
+    with pytest.raises(measure.MeasureError, match="compliance"):
+        figures(time, voltage)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_waveform(tmp_path / "ramp.raw", ["v(ramp)"])
+
+
+@pytest.mark.parametrize("content", [b"", b"Title: x\nthis is not a raw file\n", bytes(range(256)) * 8])
+def test_garbled_waveform_fails(tmp_path, content):
+    path = tmp_path / "ramp.raw"
+    path.write_bytes(content)
+    with pytest.raises(measure.MeasureError, match="can't be read|holds"):
+        measure.read_waveform(path, ["v(ramp)"])
+
+
+def test_command_line_fails_without_a_waveform(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "fracdelay_sizer.measure", "ramp", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "missing" in result.stderr
+
+
+def quadratic_deck(bow):
+    # an ideal source draws the ramp, so ngspice writes the raw file that the bench would
+    elapsed = f"max(time-{START}, 0)"
+    return "\n".join([
+        "quadratic ramp", f"b1 ramp 0 v=min({SLOPE}*{elapsed} - {bow}*{elapsed}*{elapsed}, {CLAMP})",
+        "r1 ramp 0 1meg", ".control", f"tran 0.1n {START + RAMP_TIME} 0 0.1n", "write ramp.raw v(ramp)",
+        ".endc", ".end", ""])
+
+
+def test_second_simulation_of_a_quadratic_ramp(tmp_path, inputs):
+    bow = bow_for(0.08)
+    ngspice.run(quadratic_deck(bow), tmp_path, "quadratic")
+    result = measure.ramp(tmp_path, inputs)
+    t_a, t_b, hand = parabola_hand(bow)
+    assert result.inl_pct == pytest.approx(hand, rel=1e-2)
+    assert result.ab_time_ns == pytest.approx((t_b - t_a) * 1e9, rel=1e-4)
+    assert paper.from_inputs(inputs["converter"]).start_v == pytest.approx(A)
