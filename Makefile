@@ -4,9 +4,16 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 CELLS := vtc_ramp
 
-.PHONY: all lut size netlists layout views signoff datasheet bless test clean
+.PHONY: all setup lut size netlists layout views signoff datasheet bless test clean
 
 all: netlists layout
+
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e ".[test]"
+	touch $@
 
 lut:
 	@echo "lookup tables are not built yet (pending row sizer:lut)" >&2; exit 1

@@ -134,3 +134,22 @@ def test_second_simulation_of_a_quadratic_ramp(tmp_path, inputs):
     assert result.inl_pct == pytest.approx(hand, rel=1e-2)
     assert result.ab_time_ns == pytest.approx((t_b - t_a) * 1e9, rel=1e-4)
     assert paper.from_inputs(inputs["converter"]).start_v == pytest.approx(A)
+
+
+def test_third_cycle_is_measured(inputs):
+    # cycles 1 and 2 are straight and cycle 3 bows, so only a read of cycle 3 sees the bow
+    from fracdelay_sizer import benches
+    bow = bow_for(0.06)
+    starts = [benches.cycle_start(inputs, cycle) for cycle in (1, 2, 3)]
+    assert starts[2] == pytest.approx(START)
+    time = np.arange(0, START + RAMP_TIME, 0.1e-9)
+    voltage = np.zeros_like(time)
+    for cycle, start in enumerate(starts):
+        elapsed = time - start
+        inside = (elapsed >= 0) & (elapsed < RAMP_TIME)
+        curve = SLOPE * elapsed - (bow if cycle == 2 else 0) * elapsed ** 2
+        voltage[inside] = np.minimum(curve[inside], CLAMP)
+    result = measure.ramp_figures(time, voltage, starts[2], A, B, RAMP_TIME)
+    assert result.inl_pct == pytest.approx(parabola_hand(bow)[2], rel=1e-3)
+    first = measure.ramp_figures(time, voltage, starts[0], A, B, RAMP_TIME)
+    assert first.inl_pct < 1e-6
