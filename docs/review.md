@@ -18,3 +18,13 @@ The design review of the plan found twelve faults, R1 to R12, and a second revie
 | R10, CI's rebuild check compared a file with itself | `make netlists` writes build/ only, `make bless` copies | the [[rebuilt]] entry in signoff/vtc.toml compares cells/vtc_ramp/vtc_ramp.spice with the netlist that CI has just rebuilt; .ci/run never calls `make bless` |
 | R11, the datasheet came before its figures | datasheet after sign-off | not built yet |
 | R12, CI time was planned for 8 cores only | run times measured and recorded, pinned to two cores too | runs/ramp-bench-timing.md |
+
+## Second review
+
+Three more cases were found by reading the plan. Each held for the plan, and each concerns a part that is not built yet, so the rule that answers it is written into the part's pending row until the part exists.
+
+| Case | What held | Status |
+|---|---|---|
+| 1, the comparator's noise divided by its low-frequency gain | A stage released at the crossing acts as an integrator and never reaches its low-frequency gain. On the case's own stage (100 uS, 1.2 MOhm, 50 fF), the noise that moves STOP is 7.3 times the power that the plan's definition reports, 2.7 times the rms (runs/comparator-noise-weighting.md, ideal elements). | not built yet; vtc:spec:input_noise carries the rule that the noise bench weights the input-referred density with the STOP shift of a small input pulse |
+| 2, a second calibration burst can run Vc to its fastest end | The plan leaves open what cal does to the 2-bit counter and the detector, so a burst that starts between launch slots can pass a reference edge with no edge in flight and pump Vc one way on every launch. | not built yet; dll:spec carries the rule that cal low holds the counter and detector in reset with the pump off, every burst starts with a launch, and the lock bench adds a second burst without rst at several cal phases |
+| 3, the reset bench sets no vin | With vin at vdd, STOP never rises, so the common-source stage that conducts only after the crossing draws nothing and the check that STOP is low at START proves nothing. | not built yet; vtc:spec:supply_current and vtc:spec:reset_settling carry the rule that the reset bench holds vin at A and fails unless STOP rises in every cycle |
