@@ -90,27 +90,30 @@ def size_ramp(inputs, corners, work):
         raise SizingError("the corners name no tt")
     steps = []
 
-    def step(what, equation, value, unit):
-        steps.append({"step": what, "equation": equation, "value": value, "unit": unit})
+    def step(what, equation, value, unit, reason):
+        steps.append({"step": what, "equation": equation, "value": value, "unit": unit, "reason": reason})
         return value
 
     hottest = max(corner.temp for corner in corners)
     kt = BOLTZMANN * (hottest + 273.15)
-    minimum = step("ramp capacitance for kT/C", "C >= k T_max / v_ktc^2", kt / choice["ktc_noise_v"] ** 2, "F")
+    minimum = step("ramp capacitance for kT/C", "C >= k T_max / v_ktc^2", kt / choice["ktc_noise_v"] ** 2, "F",
+                   "reset noise of the ramp node within its share of the noise budget")
     slope = numbers.slope_v_per_s
     ratio = step("mirror ratio", "N = ceil(C s / (ibias step)) step",
-                 math.ceil(minimum * slope / choice["ibias_a"] / choice["mirror_step"] - 1e-9) * choice["mirror_step"], "")
-    current = step("ramp current", "I = N ibias", ratio * choice["ibias_a"], "A")
-    total = step("ramp-node capacitance", "C = I / s", current / slope, "F")
+                 math.ceil(minimum * slope / choice["ibias_a"] / choice["mirror_step"] - 1e-9) * choice["mirror_step"], "",
+                 "M5 is two unit fingers and M4 2N of the same unit, so N moves in half steps")
+    current = step("ramp current", "I = N ibias", ratio * choice["ibias_a"], "A", "the mirror sets the ramp current")
+    total = step("ramp-node capacitance", "C = I / s", current / slope, "F", "the slope of the paper's Section III-A, I = C s")
     mim = step("ramp MIM", "C_mim = C - C_comparator - C_parasitic",
-               total - choice["comparator_input_f"] - choice["ramp_parasitic_f"], "F")
+               total - choice["comparator_input_f"] - choice["ramp_parasitic_f"], "F",
+               "the comparator, the devices and the wiring make up the rest of the node")
 
     vdd_min = min(corner.vdd for corner in corners)
     source_vdsat = 2 / choice["source_gm_id"]
     cascode_vdsat = 2 / choice["cascode_gm_id"]
-    headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V")
-    needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V")
-    margin = step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4", headroom - needed, "V")
+    headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V", "the ramp must stay linear up to B at the lowest supply")
+    needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V", "M4 and M3 in series must both stay saturated")
+    margin = step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4", headroom - needed, "V", "what is left for the reset switch and for process spread")
     if margin < choice["headroom_margin_v"]:
         raise SizingError(f"headroom margin {margin:.3f} V is below {choice['headroom_margin_v']} V at VDD {vdd_min} V")
 
@@ -119,15 +122,20 @@ def size_ramp(inputs, corners, work):
     folder = Path(work)
     source_density = step("M4 current density", "I_D / W at gm/ID and L, tt probe",
                           density_at("sg13_lv_pmos", choice["source_gm_id"], choice["source_l_um"],
-                                     choice["vds_probe_v"], typical, folder / "source"), "A/um")
+                                     choice["vds_probe_v"], typical, folder / "source"), "A/um",
+                          "long and at low gm/ID for low flicker and thermal noise")
     cascode_density = step("M3 current density", "I_D / W at gm/ID and L, tt probe",
                            density_at("sg13_lv_pmos", choice["cascode_gm_id"], choice["cascode_l_um"],
-                                      choice["vds_probe_v"], typical, folder / "cascode"), "A/um")
-    source_finger = step("M4 and M5 finger width", "W_unit = (ibias / 2) / density", unit_current / source_density, "um")
-    cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / density", unit_current / cascode_density, "um")
+                                      choice["vds_probe_v"], typical, folder / "cascode"), "A/um",
+                           "weak inversion keeps the cascode's saturation voltage small")
+    source_finger = step("M4 and M5 finger width", "W_unit = (ibias / 2) / density", unit_current / source_density, "um",
+                         "each unit carries half the reference current")
+    cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / density", unit_current / cascode_density, "um",
+                          "each unit carries half the reference current")
 
-    mim_side = step("ramp MIM side", "square cap_cmim", snap(mim_side_um(mim)), "um")
-    decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(choice["decoupling_f"])), "um")
+    mim_side = step("ramp MIM side", "square cap_cmim", snap(mim_side_um(mim)), "um", "square, from 1.5 fF/um2 and 40 aF/um")
+    decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(choice["decoupling_f"])), "um",
+                           "holds the filtered gate of M4 against vdd")
 
     devices = [
         mos("m5", "sg13_lv_pmos", "x5", "ibias", "vdd", "vdd", source_finger, 2, choice["source_l_um"]),
