@@ -153,6 +153,8 @@ def size_ramp(inputs, corners, work):
         "cell": "vtc_ramp",
         "ports": ["vdd", "vss", "ibias", "start", "ramp"],
         "devices": devices,
+        # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts
+        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"]],
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
                       "headroom_v": headroom, "saturation_v": needed},
