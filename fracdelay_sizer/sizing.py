@@ -153,8 +153,9 @@ def size_ramp(inputs, corners, work):
         "cell": "vtc_ramp",
         "ports": ["vdd", "vss", "ibias", "start", "ramp"],
         "devices": devices,
-        # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts
-        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"]],
+        # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts.
+        # ibias and x5 feed vbf and M4's source side, and the ramp's swing on them bows the ramp as well.
+        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"], ["ramp", "ibias"], ["ramp", "x5"]],
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
                       "headroom_v": headroom, "saturation_v": needed},

@@ -1,0 +1,190 @@
+"""Tests of the layout generator on a small cell of our own."""
+
+import json
+
+import klayout.db as db
+import pytest
+
+from fracdelay_sizer.layout import LayoutError, generate, load_kit
+from fracdelay_sizer.layout.__main__ import main
+from fracdelay_sizer.layout.technology import TRACK
+
+METAL_LAYERS = {8, 10, 30, 50, 67, 126}
+TEXT_PURPOSE = 25
+METAL_STACK = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
+VIA_STACK = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+METAL4_TEXT = (50, 25)
+WIRE_WIDTH = 200
+# A wire's end, via pad included, is shorter than this
+END_LENGTH = 300
+
+INVERTER = {
+    "cell": "inverter",
+    "ports": ["vdd", "vss", "in", "out"],
+    "devices": [
+        {"name": "mp", "model": "sg13_lv_pmos", "pins": {"d": "out", "g": "in", "s": "vdd", "b": "vdd"},
+         "w_um": 1.0, "l_um": 0.13, "ng": 1},
+        {"name": "mn", "model": "sg13_lv_nmos", "pins": {"d": "out", "g": "in", "s": "vss", "b": "vss"},
+         "w_um": 0.6, "l_um": 0.13, "ng": 2},
+        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "out", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0},
+    ],
+}
+
+
+def mos(name, model, drain, gate, source, w_um):
+    return {"name": name, "model": model, "pins": {"d": drain, "g": gate, "s": source, "b": source},
+            "w_um": w_um, "l_um": 0.13, "ng": 1}
+
+
+# Two inverters, each driving its own MIM. Left alone, the trunks of a and b are neighbours, the top
+# plates of c1 and c2 face each other, and the buses and Metal3 wires of a and in1 run side by side.
+TWO_INVERTERS = {
+    "cell": "pair",
+    "ports": ["vdd", "vss", "in1", "in2", "a", "b"],
+    "devices": [
+        mos("mp1", "sg13_lv_pmos", "a", "in1", "vdd", 1.0), mos("mn1", "sg13_lv_nmos", "a", "in1", "vss", 0.6),
+        mos("mp2", "sg13_lv_pmos", "b", "in2", "vdd", 1.0), mos("mn2", "sg13_lv_nmos", "b", "in2", "vss", 0.6),
+        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "a", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0},
+        {"name": "c2", "model": "cap_cmim", "pins": {"plus": "b", "minus": "vdd"}, "w_um": 5.0, "l_um": 5.0},
+    ],
+}
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_ports_are_labelled_on_metal_in_the_top_cell(tmp_path):
+    sizing = write(tmp_path / "inverter.json", json.dumps(INVERTER))
+    gds, _ = generate("inverter", sizing, tmp_path / "inverter.gds")
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert [cell.name for cell in layout.top_cells()] == ["inverter"]
+    top = layout.cell("inverter")
+    labels = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in METAL_LAYERS and info.datatype == TEXT_PURPOSE:
+            labels |= {shape.text_string for shape in top.shapes(index).each(db.Shapes.STexts)}
+    assert labels >= set(INVERTER["ports"])
+
+
+def test_missing_sizing_result_names_the_file(tmp_path):
+    missing = tmp_path / "inverter.json"
+    with pytest.raises(LayoutError, match=f"{missing} is missing"):
+        generate("inverter", missing, tmp_path / "inverter.gds")
+
+
+def test_garbled_sizing_result_is_refused(tmp_path):
+    sizing = write(tmp_path / "inverter.json", '{"cell": "inverter", "ports": [')
+    with pytest.raises(LayoutError, match="not valid JSON"):
+        generate("inverter", sizing, tmp_path / "inverter.gds")
+
+    record = json.loads(json.dumps(INVERTER))
+    del record["devices"][1]["w_um"]
+    write(sizing, json.dumps(record))
+    with pytest.raises(LayoutError, match="device mn has a missing or garbled entry .w_um."):
+        generate("inverter", sizing, tmp_path / "inverter.gds")
+    assert not (tmp_path / "inverter.gds").exists()
+
+
+def test_command_line_reports_a_missing_sizing_result(tmp_path, capsys):
+    assert main(["inverter", "--sizing", str(tmp_path / "inverter.json"), "--gds", str(tmp_path / "x.gds")]) == 1
+    assert "is missing" in capsys.readouterr().err
+
+
+def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
+    sizing = write(tmp_path / "inverter.json", json.dumps(INVERTER))
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        generate("inverter", sizing, tmp_path / "inverter.gds")
+
+
+def test_pdk_root_without_the_kit_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match="PDK_ROOT=.* holds no ihp-sg13g2 kit"):
+        load_kit()
+
+
+def test_wrong_kit_name_is_named():
+    with pytest.raises(LayoutError, match="PDK_ROOT=.* holds no nokit kit"):
+        load_kit("nokit")
+
+
+def read_nets(gds, names):
+    """{net: [region on each layer of METAL_STACK]}, nets named by their Metal4 port labels."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = [extractor.make_layer(layout.layer(*number)) for number in METAL_STACK]
+    vias = [extractor.make_layer(layout.layer(*number)) for number in VIA_STACK]
+    labels = extractor.make_text_layer(layout.layer(*METAL4_TEXT))
+    for metal in metals:
+        extractor.connect(metal)
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        extractor.connect(lower, via)
+        extractor.connect(via, upper)
+    extractor.connect(metals[3], labels)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    return {name: [extractor.shapes_of_net(circuit.net_by_name(name), metal, True) for metal in metals]
+            for name in names}
+
+
+def trunk_rows(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    texts = layout.top_cell().shapes(layout.layer(*METAL4_TEXT)).each(db.Shapes.STexts)
+    return {text.text_string: text.text_pos.y for text in texts}
+
+
+def side_by_side(nets, first, second):
+    """Layers on which wires of two nets run along each other closer than a free track apart. Wire ends
+    facing each other are not counted."""
+    return [layer for layer, one, other in zip(METAL_STACK, nets[first], nets[second])
+            if not one.separation_check(other, 2 * TRACK - WIRE_WIDTH, False, db.Metrics.Projection,
+                                        None, END_LENGTH).is_empty()]
+
+
+def test_apart_nets_get_no_neighbouring_tracks(tmp_path):
+    names = ["a", "b", "in1", "vdd", "vss"]
+    sizing = write(tmp_path / "free.json", json.dumps(TWO_INVERTERS))
+    free, _ = generate("pair", sizing, tmp_path / "free.gds")
+    rows, nets = trunk_rows(free), read_nets(free, names)
+    assert abs(rows["a"] - rows["b"]) == TRACK
+    assert side_by_side(nets, "a", "in1")
+
+    pairs = [["a", "b"], ["a", "in1"]]
+    sizing = write(tmp_path / "apart.json", json.dumps(dict(TWO_INVERTERS, apart=pairs)))
+    apart, _ = generate("pair", sizing, tmp_path / "apart.gds")
+    rows, nets = trunk_rows(apart), read_nets(apart, names)
+    for first, second in pairs:
+        assert abs(rows[first] - rows[second]) >= 2 * TRACK
+        assert side_by_side(nets, first, second) == []
+
+    # A supply's TopMetal1 between the two top plates
+    plate_a, plate_b = nets["a"][-1].bbox(), nets["b"][-1].bbox()
+    gap = db.Region(db.Box(plate_a.right, plate_a.bottom, plate_b.left, plate_a.top))
+    assert not (gap & (nets["vdd"][-1] + nets["vss"][-1])).is_empty()
+
+
+def test_apart_pair_with_a_missing_net_is_refused(tmp_path):
+    sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=[["a", "b"], ["a", "nowire"]])))
+    with pytest.raises(LayoutError, match=r"apart pair \['a', 'nowire'\] names net nowire, which no device"):
+        generate("pair", sizing, tmp_path / "pair.gds")
+
+
+@pytest.mark.parametrize("apart", ["a b", [["a"]], [["a", "b", "in1"]], [["a", "a"]], [["a", 3]], {"a": "b"}])
+def test_garbled_apart_is_refused(tmp_path, apart):
+    sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=apart)))
+    with pytest.raises(LayoutError, match="apart must be a list of pairs of two different net names"):
+        generate("pair", sizing, tmp_path / "pair.gds")
+
+
+def test_apart_drain_and_source_of_one_device_are_refused(tmp_path):
+    sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=[["a", "vdd"]])))
+    with pytest.raises(LayoutError, match="mp1: its source, drain and gate buses .* cannot be kept apart"):
+        generate("pair", sizing, tmp_path / "pair.gds")
