@@ -38,3 +38,25 @@ The paper steers the current with a series switch M1 between the cascode and the
 | unit fingers | half of ibias at the probe's current density | m4 and m5 0.80/4 um, m3 and m6 3.61/0.5 um |
 
 The filter (0.3/40 um), the decoupling capacitor (1 pF), the reset switch (2/0.13 um) and the inverter are design choices in sizing/vtc.toml.
+
+## Layout
+
+The layout is drawn by `make layout` from the same sizing result, with the kit's PCells placed and routed by our laygo2 technology. The pMOS rows share one n-well tied to vdd, the nMOS row sits over a ptap1 strip, and the two MIM capacitors lie side by side on top. Every net has a Metal4 trunk in a channel between the nMOS and pMOS rows. The cell is 62.40 by 47.51 um (2965 um2), and it is clean in the kit's DRC and in LVS.
+
+The extracted ramp is sensitive to a few femtofarads. vbf sits behind several megohms, so a capacitance from the ramp onto it drags M4's gate with every ramp and bows the current. The first layout had 3.4 fF between ramp and vbf, from two Metal3 wires side by side, the facing top plates of c1 and c2, and a few crossings, and its INL after extraction was 0.20 to 0.23 %. The sizing result therefore lists net pairs that the layout keeps apart (vbf from ramp, start and start_b, and ramp from ibias and x5). The generator keeps their trunks and wires off neighbouring tracks and puts a vdd shield on TopMetal1 between the capacitors' top plates.
+
+## Results
+
+The ramp bench runs four conversion cycles' worth of START from a settled reset, with a 20 fF capacitor standing in for the comparator's input, and measures cycle 3. The figures below come from `signoff run signoff/vtc.toml` at commit 5077c7b, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` at the same commit.
+
+| Corner | INL, extracted (%) | INL, schematic (%) | Slope (V/us) | A to B (ns) | Compliance (V) |
+|---|---|---|---|---|---|
+| tt | 0.061 | 0.066 | 2.401 | 249.9 | 0.980 |
+| ss_cold | 0.069 | 0.067 | 2.184 | 274.7 | 0.941 |
+| ff_hot | 0.059 | 0.075 | 2.661 | 225.5 | 1.015 |
+| sf_hot | 0.059 | 0.065 | 2.400 | 249.9 | 0.895 |
+| fs_cold | 0.072 | 0.075 | 2.396 | 250.5 | 0.941 |
+
+Slope, A-to-B time and compliance are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and the stretch row (0.05 %) is missed everywhere. The remaining bow is about 0.4 mV and has the same shape on the schematic, so it belongs to the circuit and not to the wiring. The A-to-B time follows the MIM corner, 275 ns at cap_wcs and 225 ns at cap_bcs, as expected, and the slope calibration of the next release is meant to trim it. The extracted wiring adds 186 fF over the cell, of which the ramp node carries about 36 fF, and the ramp's parasitic estimate in sizing/vtc.toml was set from that extraction.
+
+Mismatch, noise and the settling after compliance were not simulated here, because their benches come with the comparator.
