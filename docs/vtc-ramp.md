@@ -47,7 +47,7 @@ The extracted ramp is sensitive to a few femtofarads. vbf sits behind several me
 
 ## Results
 
-The ramp bench runs four conversion cycles' worth of START from a settled reset, with a 20 fF capacitor standing in for the comparator's input, and measures cycle 3. The figures below come from `signoff run signoff/vtc.toml` at commit 5077c7b, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` at the same commit.
+The ramp bench runs START at 1 MS/s from a settled reset, with a 20 fF capacitor standing in for the comparator's input, and measures cycle 3. It ends when cycle 3's ramp ends, since a fourth cycle can't change the third. The figures below come from `signoff run signoff/vtc.toml` at commit 5077c7b, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` at the same commit.
 
 | Corner | INL, extracted (%) | INL, schematic (%) | Slope (V/us) | A to B (ns) | Compliance (V) |
 |---|---|---|---|---|---|
@@ -57,6 +57,6 @@ The ramp bench runs four conversion cycles' worth of START from a settled reset,
 | sf_hot | 0.059 | 0.065 | 2.400 | 249.9 | 0.895 |
 | fs_cold | 0.072 | 0.075 | 2.396 | 250.5 | 0.941 |
 
-Slope, A-to-B time and compliance are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and the stretch row (0.05 %) is missed everywhere. The remaining bow is about 0.4 mV and has the same shape on the schematic, so it belongs to the circuit and not to the wiring. The A-to-B time follows the MIM corner, 275 ns at cap_wcs and 225 ns at cap_bcs, as expected, and the slope calibration of the next release is meant to trim it. The extracted wiring adds 186 fF over the cell, of which the ramp node carries about 36 fF, and the ramp's parasitic estimate in sizing/vtc.toml was set from that extraction.
+Slope, A-to-B time and compliance are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and the stretch row (0.05 %) is missed everywhere. The remaining deviation is about 0.4 mV on the schematic and after extraction alike. The A-to-B time follows the MIM corner, 275 ns at cap_wcs and 225 ns at cap_bcs, as expected, and the slope calibration of the next release is meant to trim it. The extracted wiring adds 186 fF over the cell, of which the ramp node carries about 36 fF (from the change of slope at tt), and the ramp's parasitic estimate in sizing/vtc.toml was set from that extraction.
 
 Mismatch, noise and the settling after compliance were not simulated here, because their benches come with the comparator.
