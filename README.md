@@ -20,10 +20,10 @@ On a fresh machine, from the repository's root:
 | Magic and Netgen | LVS and extraction, called by `signoff` |
 | KLayout and its Python module `klayout` | the kit's PCells, the GDS writer and the kit's DRC |
 | IHP SG13G2 under `$PDK_ROOT` (ihp-sg13g2) | device models, PCells and rules |
-| Python 3.11 with numpy, scipy, jinja2, spicelib, laygo2 0.6.9, PyYAML, matplotlib, klayout, pytest | the package and its tests; laygo2 declares no dependencies and needs numpy, PyYAML and matplotlib to import |
+| Python 3.11 with numpy, jinja2, spicelib, laygo2 0.6.9, PyYAML, matplotlib, klayout, pytest | the package and its tests; laygo2 declares no dependencies and needs numpy, PyYAML and matplotlib to import |
 | GNU make | the flow |
 
-Every package named in the specification is served by the registries, so none is replaced.
+Every package named in the specification is served by the registries, so none is replaced. scipy, which the lookup tables will use for their interpolation, is left out until code imports it.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints after every run.
 
