@@ -188,3 +188,15 @@ def test_apart_drain_and_source_of_one_device_are_refused(tmp_path):
     sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=[["a", "vdd"]])))
     with pytest.raises(LayoutError, match="mp1: its source, drain and gate buses .* cannot be kept apart"):
         generate("pair", sizing, tmp_path / "pair.gds")
+
+
+def test_rule_values_equal_the_kits():
+    # the generator keeps its own copy of the values it uses; the kit's PCell library holds them too
+    import os
+    from pathlib import Path
+
+    from fracdelay_sizer.layout.rules import RULES
+    path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
+    kit_rules = json.loads(path.read_text())["techParams"]
+    differing = {name: (value, kit_rules.get(name)) for name, value in RULES.items() if kit_rules.get(name) != value}
+    assert not differing
