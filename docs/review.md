@@ -13,7 +13,7 @@ The design review of the plan found twelve faults, R1 to R12, and a second revie
 | R5, the slope follows the MIM corner | print the A-to-B time per corner, calibrate in the next release | the ramp bench's A-to-B time at the five corners, 225 to 275 ns after extraction (the results of the ramp generator's design note, docs/vtc-ramp.md); the trim stays on the pending list as next:slope_calibration |
 | R6, the comparator's decision disturbed the ramp | INL bench with vin at vdd, transfer INL in the delay bench | not built yet; until the comparator exists the ramp bench loads the ramp with a capacitor for its input |
 | R7, compliance on every cycle was invisible | INL on cycle 3, settling of cycles 2 to 4 against cycle 1 | INL on cycle 3 is built (benches/vtc/ramp.sp and measure.ramp, whose tests in tests/test_measure.py read the third cycle of a written ramp); the reset bench is not built yet |
-| R8, the reference's noise set a floor | bias filter to a kHz pole, noise budget split | the filter (mf onto c2) is in vtc_ramp; the noise bench is not built yet |
+| R8, the reference's noise set a floor | bias filter to a kHz pole, noise budget split | the filter (mf onto c2) is in vtc_ramp, with its pole between 3.8 and 47.5 kHz over the corners (runs/bias-filter.md); the noise bench is not built yet |
 | R9, the cascode fault could not fail INL | halve W3 in the sizing result after sizing | not built yet |
 | R10, CI's rebuild check compared a file with itself | `make netlists` writes build/ only, `make bless` copies | the [[rebuilt]] entry in signoff/vtc.toml compares cells/vtc_ramp/vtc_ramp.spice with the netlist that CI has just rebuilt; .ci/run never calls `make bless` |
 | R11, the datasheet came before its figures | datasheet after sign-off | not built yet |
