@@ -20,4 +20,4 @@ The five corners take 20.4 s of ngspice on one core, or 0.34 core-minutes. The t
 | `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 26.6 s (47.1 s of CPU) | spec 25.3, drc 18.8, pex 7.1, lvs 1.1 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 88.7 s | install and tests, build, sign-off |
 
-Checks run side by side, so their times add up to more than the wall time. All three runs were made at commit 8ab8a43 on this machine, with nothing else running. The clean clone had no shared/ folder beside it, so its lock check was not applicable, and the 8-core runs in this folder did run it. The budget of the architecture allows 20 minutes for `signoff run vtc` on 8 cores and 100 minutes for the whole of CI on two.
+Checks run side by side, so their times add up to more than the wall time. The two sign-off runs were made at commit ffd6c8d and the clean clone at commit 8ab8a43, which adds only the timing script, on this machine with nothing else running. The clean clone had no shared/ folder beside it, so its lock check was not applicable, and the 8-core runs in this folder did run it. The budget of the architecture allows 20 minutes for `signoff run vtc` on 8 cores and 100 minutes for the whole of CI on two.
