@@ -10,7 +10,7 @@ The ramp bench is the only bench of the converter so far. It runs one transient 
 | sf_hot | 3.46 | 0.42 |
 | fs_cold | 3.19 | 0.31 |
 
-The five corners take 20.4 s of ngspice on one core, or 0.34 core-minutes. The table was printed by `.venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0), at commit 8ab8a43.
+The five corners take 20.4 s of ngspice on one core, or 0.34 core-minutes. The table was printed by `.venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0). The decks came from the run at commit ffd6c8d, and the script is the one committed at 8ab8a43.
 
 ## Whole runs
 
