@@ -47,7 +47,7 @@ The extracted ramp is sensitive to a few femtofarads. vbf sits behind several me
 
 ## Results
 
-The ramp bench runs START at 1 MS/s from a settled reset, with a 20 fF capacitor standing in for the comparator's input, and measures cycle 3. It ends when cycle 3's ramp ends, since a fourth cycle can't change the third. The figures below come from `signoff run signoff/vtc.toml` at commit 5077c7b, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` at the same commit.
+The ramp bench runs START at 1 MS/s from a settled reset, with a 20 fF capacitor standing in for the comparator's input, and measures cycle 3. It ends when cycle 3's ramp ends, since a fourth cycle can't change the third. The figures below come from `signoff run signoff/vtc.toml` at commit ef9dd0b, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` at the same commit.
 
 | Corner | INL, extracted (%) | INL, schematic (%) | Slope (V/us) | A to B (ns) | Compliance (V) |
 |---|---|---|---|---|---|

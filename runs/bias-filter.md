@@ -12,4 +12,4 @@ M4's gate is fed from the ibias node through mf, a 0.3/40 um pMOS with its gate 
 
 The fourth column is a second simulation of the same device alone, biased at the operating point's v(ibias), with 1 mV applied each way across it and the resistance taken from the difference of the two currents. The two agree to the printed digits. A one-sided 1 mV test reads up to 40 % low at ff_hot, because the gate and junction leakage of the device then adds to the channel current.
 
-The table was printed by `PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit 4fc6dcb, on the committed schematic netlist cells/vtc_ramp/vtc_ramp.spice. The MIM corner of c2 was not applied to the pole, and the extracted netlist was not run.
+The table was printed by `PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit ef9dd0b, on the committed schematic netlist cells/vtc_ramp/vtc_ramp.spice. The MIM corner of c2 was not applied to the pole, and the extracted netlist was not run.

@@ -14,7 +14,7 @@ For the .noise method, the same stage is run with a 1 kOhm resistor in series wi
 
 ## Results
 
-Every number comes from one command, run from the repository's root at commit bf99bd9. It writes the decks and waveforms to the run folder given and prints the figures below.
+Every number comes from one command, run from the repository's root at commit ef9dd0b. It writes the decks and waveforms to the run folder given and prints the figures below.
 
     .venv/bin/python runs/comparator-noise-weighting/weighting.py --workdir /tmp/cnw-run
 
