@@ -104,12 +104,12 @@ def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
 
 def test_pdk_root_without_the_kit_is_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(LayoutError, match="PDK_ROOT=.* holds no ihp-sg13g2 kit"):
+    with pytest.raises(LayoutError, match="PDK_ROOT=.* holds no ihp-sg13g2"):
         load_kit()
 
 
 def test_wrong_kit_name_is_named():
-    with pytest.raises(LayoutError, match="PDK_ROOT=.* holds no nokit kit"):
+    with pytest.raises(LayoutError, match="kit nokit is not supported"):
         load_kit("nokit")
 
 

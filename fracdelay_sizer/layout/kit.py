@@ -6,7 +6,9 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-KIT_NAME = "ihp-sg13g2"
+from .. import kit as package_kit
+
+KIT_NAME = package_kit.KIT
 PCELL_LIBRARY = "SG13_dev"
 PROJECT_ROOT = Path(__file__).resolve().parents[2]
 BUILD = PROJECT_ROOT / "build"
@@ -64,13 +66,13 @@ def read_layer_map(path):
 
 
 def kit_folder(name=KIT_NAME):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LayoutError(f"PDK_ROOT is not set; point it at the folder that holds {name}")
-    folder = Path(pdk_root, name)
+    try:
+        folder = package_kit.root(name)
+    except package_kit.KitError as error:
+        raise LayoutError(str(error)) from None
     python = folder / "libs.tech" / "klayout" / "python"
     if not (python / "sg13g2_pycell_lib" / "__init__.py").is_file():
-        raise LayoutError(f"PDK_ROOT={pdk_root} holds no {name} kit with KLayout PCells ({python} is missing)")
+        raise LayoutError(f"{folder} has no KLayout PCells ({python} is missing)")
     return folder
 
 
