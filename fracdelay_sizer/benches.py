@@ -2,14 +2,26 @@
 
 from . import paper
 
+BENCH_INPUTS = {"bench": ("start_edge_s", "reset_settle_s", "reset_cycles"), "ramp": ("ibias_a", "comparator_input_f")}
+
 
 def timing(inputs):
+    for table, names in BENCH_INPUTS.items():
+        missing = [name for name in names if name not in inputs.get(table, {})]
+        if missing:
+            raise paper.InputError(f"[{table}] inputs missing: {', '.join(missing)}")
+    cycles = inputs["bench"]["reset_cycles"]
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise paper.InputError(f"[bench] reset_cycles must be a whole number of at least 2, got {cycles!r}")
+
     numbers = paper.from_inputs(inputs["converter"])
     return {
         "t_clk": numbers.tclk_s,
         "t_sample": 1 / numbers.sample_rate_hz,
         "t_ramp": numbers.ramp_time_s,
         "t_edge": inputs["bench"]["start_edge_s"],
+        "t_settle": inputs["bench"]["reset_settle_s"],
+        "reset_cycles": cycles,
         "v_a": numbers.start_v,
         "v_b": numbers.end_v,
         "ibias_a": inputs["ramp"]["ibias_a"],
@@ -18,9 +30,15 @@ def timing(inputs):
 
 
 def cycle_start(inputs, cycle):
-    """START's rising edge of a conversion cycle; cycle 1 follows one reset half."""
+    """START's rising edge of a ramp-bench cycle; cycle 1 follows one reset half."""
     values = timing(inputs)
     return values["t_ramp"] + (cycle - 1) * values["t_sample"]
+
+
+def reset_start(inputs, cycle):
+    """START's rising edge of a reset-bench cycle; cycle 1 follows the settled reset."""
+    values = timing(inputs)
+    return values["t_settle"] + (cycle - 1) * values["t_sample"]
 
 
 def render(inputs):

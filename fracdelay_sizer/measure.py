@@ -14,6 +14,8 @@ from . import benches, paper, sizing
 SAMPLE_S = 0.5e-9
 SLOPE_WINDOW_S = 5e-9
 COMPLIANCE_DROP = 0.05
+BEFORE_START_S = 1e-9
+INSTANTS = ("START - 1 ns", "A", "mid-span", "B")
 
 
 class MeasureError(RuntimeError):
@@ -26,6 +28,14 @@ class Ramp:
     slope_v_per_us: float
     ab_time_ns: float
     compliance_v: float
+
+
+@dataclass
+class Drift:
+    drift_mv: float
+    cycle: int
+    instant: str
+    differences_mv: np.ndarray
 
 
 def read_waveform(path, names):
@@ -87,6 +97,29 @@ def ramp_figures(time, voltage, start, low, high, ramp_time):
     return Ramp(inl, slope * 1e-6, (t_high - t_low) * 1e9, compliance)
 
 
+def drift_figures(time, voltage, starts, low, high, ramp_time):
+    """Differences from the first cycle of v(ramp) at START minus 1 ns and at the instants, after START,
+    at which the first cycle crosses A, mid-span and B. starts holds every cycle's START edge."""
+    if len(starts) < 2:
+        raise MeasureError(f"the drift needs at least two cycles, got {len(starts)}")
+    first = starts[0]
+    if time[0] > first - BEFORE_START_S:
+        raise MeasureError(f"the waveform starts at {time[0] * 1e9:.1f} ns, after the instant before the first START")
+    t_low = rising_crossing(time, voltage, low, first)
+    t_mid = rising_crossing(time, voltage, (low + high) / 2, t_low)
+    t_high = rising_crossing(time, voltage, high, t_mid)
+    if t_high > first + ramp_time:
+        raise MeasureError(f"the first cycle reaches {high:.4g} V only {(t_high - first) * 1e9:.1f} ns after START")
+    offsets = np.array([-BEFORE_START_S, t_low - first, t_mid - first, t_high - first])
+    if starts[-1] + offsets[-1] > time[-1]:
+        raise MeasureError(f"the waveform ends at {time[-1] * 1e9:.1f} ns, before B of the last cycle")
+
+    reference = np.interp(first + offsets, time, voltage)
+    differences = 1e3 * np.array([np.interp(start + offsets, time, voltage) - reference for start in starts[1:]])
+    cycle, instant = np.unravel_index(np.argmax(np.abs(differences)), differences.shape)
+    return Drift(float(abs(differences[cycle, instant])), int(cycle) + 2, INSTANTS[instant], differences)
+
+
 def ramp(folder, inputs):
     time, (voltage,) = read_waveform(Path(folder) / "ramp.raw", ["v(ramp)"])
     numbers = paper.from_inputs(inputs["converter"])
@@ -94,9 +127,23 @@ def ramp(folder, inputs):
     return ramp_figures(time, voltage, start, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
 
 
+def reset(folder, inputs):
+    time, (voltage,) = read_waveform(Path(folder) / "reset.raw", ["v(ramp)"])
+    numbers = paper.from_inputs(inputs["converter"])
+    cycles = benches.timing(inputs)["reset_cycles"]
+    starts = [benches.reset_start(inputs, cycle) for cycle in range(1, cycles + 1)]
+    return drift_figures(time, voltage, starts, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
+
+
+FIGURES = {
+    "ramp": lambda folder, inputs: vars(ramp(folder, inputs)),
+    "reset": lambda folder, inputs: {"ramp_drift_mv": reset(folder, inputs).drift_mv},
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fracdelay_sizer.measure")
-    parser.add_argument("bench", choices=["ramp"])
+    parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--inputs", default="sizing/vtc.toml")
     arguments = parser.parse_args(argv)
@@ -104,11 +151,11 @@ def main(argv=None):
         print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        figures = ramp(arguments.folder, sizing.load_inputs(arguments.inputs))
+        figures = FIGURES[arguments.bench](arguments.folder, sizing.load_inputs(arguments.inputs))
     except (MeasureError, sizing.SizingError, paper.InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in vars(figures).items():
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -13,6 +13,7 @@ xdut v_dd 0 ibias start ramp vtc_ramp
 .tran 0.1n {2 * t_sample + 2 * t_ramp} 0 0.5n
 
 .control
+set num_threads=1
 run
 write ramp.raw v(ramp) v(start)
 .endc
