@@ -83,6 +83,9 @@ def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
 
 def size_ramp(inputs, corners, work):
     """Device list and reasoning of the ramp generator."""
+    missing = [name for name in ("converter", "ramp", "cascode_bias", "end_of_ramp") if name not in inputs]
+    if missing:
+        raise SizingError(f"sizing inputs lack the tables {', '.join(missing)}")
     numbers = paper.from_inputs(inputs["converter"])
     choice = inputs["ramp"]
     typical = next((corner for corner in corners if corner.name == "tt"), None)
@@ -123,7 +126,7 @@ def size_ramp(inputs, corners, work):
     source_density = step("M4 current density", "I_D / W at gm/ID and L, tt probe",
                           density_at("sg13_lv_pmos", choice["source_gm_id"], choice["source_l_um"],
                                      choice["vds_probe_v"], typical, folder / "source"), "A/um",
-                          "long and at low gm/ID for low flicker and thermal noise")
+                          "long for low flicker noise, and at a gm/ID that keeps M4's saturation voltage clear of B")
     cascode_density = step("M3 current density", "I_D / W at gm/ID and L, tt probe",
                            density_at("sg13_lv_pmos", choice["cascode_gm_id"], choice["cascode_l_um"],
                                       choice["vds_probe_v"], typical, folder / "cascode"), "A/um",
@@ -137,17 +140,36 @@ def size_ramp(inputs, corners, work):
     decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(choice["decoupling_f"])), "um",
                            "holds the filtered gate of M4 against vdd")
 
+    bias, end = inputs["cascode_bias"], inputs["end_of_ramp"]
+    step("cascode bias branch", "I_cas = (mirror fingers / 2) ibias", bias["mirror_fingers"] / 2 * choice["ibias_a"], "A",
+         "a branch of its own, so that the ramp's displacement current through M3's gate never reaches the mirror's "
+         "gate node, which the bias filter integrates")
+    cascode_decoupling_side = step("cascode bias decoupling side", "square cap_cmim",
+                                   snap(mim_side_um(bias["decoupling_f"])), "um", "holds vcas while the ramp moves M3's drain")
+
     devices = [
         mos("m5", "sg13_lv_pmos", "x5", "ibias", "vdd", "vdd", source_finger, 2, choice["source_l_um"]),
-        mos("m6", "sg13_lv_pmos", "ibias", "ibias", "x5", "vdd", cascode_finger, 2, choice["cascode_l_um"]),
+        mos("m6", "sg13_lv_pmos", "ibias", "vcas", "x5", "vdd", cascode_finger, 2, choice["cascode_l_um"]),
         mos("m4", "sg13_lv_pmos", "x", "vbf", "vdd", "vdd", source_finger, units, choice["source_l_um"]),
-        mos("m3", "sg13_lv_pmos", "ramp", "ibias", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
+        mos("m3", "sg13_lv_pmos", "ramp", "vcas", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
         mos("mf", "sg13_lv_pmos", "ibias", "vss", "vbf", "vdd", choice["filter_w_um"], 1, choice["filter_l_um"]),
+        mos("mcp", "sg13_lv_pmos", "vnb", "ibias", "vdd", "vdd", source_finger, bias["mirror_fingers"], choice["source_l_um"]),
+        mos("mcn", "sg13_lv_nmos", "vnb", "vnb", "vss", "vss", bias["sink_w_um"], 1, bias["sink_l_um"]),
+        mos("mcs", "sg13_lv_nmos", "vdet", "vnb", "vss", "vss", bias["sink_w_um"], 1, bias["sink_l_um"]),
+        mos("mcl", "sg13_lv_nmos", "vcas", "vdd", "vdet", "vss", bias["shift_w_um"], 1, bias["shift_l_um"]),
+        mos("mcd", "sg13_lv_pmos", "vcas", "vcas", "vdd", "vdd", bias["diode_w_um"], 1, bias["diode_l_um"]),
+        mos("mdet", "sg13_lv_pmos", "det", "vdet", "ramp", "vdd", end["detector_w_um"], 1, end["detector_l_um"]),
+        mos("mdk", "sg13_lv_nmos", "det", "vnb", "vss", "vss", end["sink_w_um"], 1, end["sink_l_um"]),
+        mos("msw", "sg13_lv_nmos", "dump", "det", "vss", "vss", end["switch_w_um"], 1, end["switch_l_um"]),
+        # the dump device is a copy of the cascode, so the cascode's source sits where it does in reset
+        mos("mdump", "sg13_lv_pmos", "dump", "vcas", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
         mos("m2", "sg13_lv_nmos", "ramp", "start_b", "vss", "vss", choice["reset_w_um"], 1, choice["reset_l_um"]),
         mos("mip", "sg13_lv_pmos", "start_b", "start", "vdd", "vdd", choice["inverter_p_w_um"], 1, choice["inverter_l_um"]),
         mos("min", "sg13_lv_nmos", "start_b", "start", "vss", "vss", choice["inverter_n_w_um"], 1, choice["inverter_l_um"]),
         {"name": "c1", "model": "cap_cmim", "pins": {"plus": "ramp", "minus": "vss"}, "w_um": mim_side, "l_um": mim_side},
         {"name": "c2", "model": "cap_cmim", "pins": {"plus": "vbf", "minus": "vdd"}, "w_um": decoupling_side, "l_um": decoupling_side},
+        {"name": "c3", "model": "cap_cmim", "pins": {"plus": "vcas", "minus": "vdd"},
+         "w_um": cascode_decoupling_side, "l_um": cascode_decoupling_side},
     ]
     return {
         "cell": "vtc_ramp",
@@ -155,7 +177,11 @@ def size_ramp(inputs, corners, work):
         "devices": devices,
         # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts.
         # ibias and x5 feed vbf and M4's source side, and the ramp's swing on them bows the ramp as well.
-        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"], ["ramp", "ibias"], ["ramp", "x5"]],
+        # START's edges and the dump's switching land on the ramp and on vbf through any wire beside them, and x
+        # and vcas, with x5 and vdet that follow it, step when the dump takes over.
+        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"], ["ramp", "ibias"], ["ramp", "x5"],
+                  ["ramp", "start"], ["ramp", "start_b"], ["vbf", "det"], ["vbf", "dump"], ["vbf", "x"],
+                  ["vbf", "vcas"], ["vbf", "x5"], ["vbf", "vdet"]],
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
                       "headroom_v": headroom, "saturation_v": needed},

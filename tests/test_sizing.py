@@ -38,7 +38,8 @@ def test_first_cut_against_hand_values(record):
     assert step(record, "ramp current") == pytest.approx(3.5e-6)
     assert step(record, "ramp-node capacitance") == pytest.approx(3.5e-6 / 2.4e6)
     assert step(record, "headroom at the lowest supply") == pytest.approx(1.14 - 0.69375)
-    assert step(record, "saturation voltages") == pytest.approx(2 / 8 + 2 / 25)
+    assert step(record, "saturation voltages") == pytest.approx(2 / 14 + 2 / 25)
+    assert step(record, "cascode bias branch") == pytest.approx(0.5e-6)
 
 
 def test_devices_sit_on_the_grid(record):
@@ -53,6 +54,39 @@ def test_mirror_units(record):
     assert devices["m4"]["ng"] == 7 and devices["m5"]["ng"] == 2
     assert devices["m4"]["w_um"] / 7 == pytest.approx(devices["m5"]["w_um"] / 2)
     assert devices["m3"]["w_um"] / 7 == pytest.approx(devices["m6"]["w_um"] / 2)
+
+
+def test_cascode_gate_has_its_own_branch(record):
+    devices = {device["name"]: device for device in record["devices"]}
+    # the mirror's gate node feeds the bias filter and must not carry the cascode's gate
+    assert devices["m3"]["pins"]["g"] == devices["m6"]["pins"]["g"] == "vcas"
+    assert devices["m5"]["pins"]["g"] == devices["mf"]["pins"]["d"] == "ibias"
+    assert {"m3", "m6", "mcd", "mcl", "mdump"} >= {name for name, device in devices.items()
+                                                   if "vcas" in device["pins"].values() and device["model"] != "cap_cmim"}
+    assert devices["c3"]["pins"] == {"plus": "vcas", "minus": "vdd"}
+
+
+def test_dump_is_a_copy_of_the_cascode(record):
+    devices = {device["name"]: device for device in record["devices"]}
+    dump, cascode = devices["mdump"], devices["m3"]
+    assert (dump["w_um"], dump["l_um"], dump["ng"]) == (cascode["w_um"], cascode["l_um"], cascode["ng"])
+    assert dump["pins"] == {"d": "dump", "g": "vcas", "s": "x", "b": "vdd"}
+    assert devices["msw"]["pins"] == {"d": "dump", "g": "det", "s": "vss", "b": "vss"}
+    assert devices["mdet"]["pins"] == {"d": "det", "g": "vdet", "s": "ramp", "b": "vdd"}
+
+
+def test_ramp_and_vbf_are_kept_apart_from_start(record):
+    apart = {frozenset(pair) for pair in record["apart"]}
+    for pair in (("ramp", "start"), ("ramp", "start_b"), ("vbf", "start"), ("vbf", "start_b"), ("vbf", "x"),
+                 ("vbf", "dump"), ("vbf", "det")):
+        assert frozenset(pair) in apart, pair
+
+
+@pytest.mark.parametrize("table", ["cascode_bias", "end_of_ramp"])
+def test_missing_input_table_is_named(tmp_path, inputs, corners, table):
+    del inputs[table]
+    with pytest.raises(sizing.SizingError, match=table):
+        sizing.size_ramp(inputs, corners, tmp_path)
 
 
 def test_higher_gm_id_gives_lower_density(tmp_path, corners):
