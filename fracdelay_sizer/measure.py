@@ -120,6 +120,16 @@ def drift_figures(time, voltage, starts, low, high, ramp_time):
     return Drift(float(abs(differences[cycle, instant])), int(cycle) + 2, INSTANTS[instant], differences)
 
 
+def pedestal(time, voltage, start, edge, low, high):
+    """The ramp's straight line through its crossings of A and B, taken back to the middle of START's rising
+    edge, less v(ramp) 1 ns before START: the step that the conversion sees at the release of reset."""
+    t_low = rising_crossing(time, voltage, low, start)
+    t_high = rising_crossing(time, voltage, high, t_low)
+    slope = (high - low) / (t_high - t_low)
+    at_start = low - slope * (t_low - (start + edge / 2))
+    return at_start - float(np.interp(start - BEFORE_START_S, time, voltage))
+
+
 def ramp(folder, inputs):
     time, (voltage,) = read_waveform(Path(folder) / "ramp.raw", ["v(ramp)"])
     numbers = paper.from_inputs(inputs["converter"])

@@ -153,3 +153,18 @@ def test_third_cycle_is_measured(inputs):
     assert result.inl_pct == pytest.approx(parabola_hand(bow)[2], rel=1e-3)
     first = measure.ramp_figures(time, voltage, starts[0], A, B, RAMP_TIME)
     assert first.inl_pct < 1e-6
+
+
+@pytest.mark.parametrize("step", [3e-3, -2e-3])
+def test_pedestal_against_hand_value(step):
+    # the reset level is 1 mV, and at the middle of START's edge the ramp steps by step, then rises at SLOPE
+    edge = 100e-12
+    time = np.arange(0, START + RAMP_TIME, 0.1e-9)
+    voltage = np.where(time < START + edge / 2, 1e-3, 1e-3 + step + SLOPE * (time - START - edge / 2))
+    assert measure.pedestal(time, voltage, START, edge, A, B) == pytest.approx(step, rel=1e-6, abs=1e-9)
+
+
+def test_pedestal_of_a_ramp_that_never_reaches_b_fails():
+    time, voltage = waveform(lambda t: np.minimum(SLOPE * t, 0.6))
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.pedestal(time, voltage, START, 100e-12, A, B)
