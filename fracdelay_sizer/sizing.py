@@ -76,6 +76,20 @@ def density_at(device, gm_id, length_um, vds, corner, folder):
     return float(np.interp(gm_id, ratio[index:index - 2:-1], current[index:index - 2:-1]))
 
 
+SWITCHING = ("start", "start_b")
+SUPPLIES = ("vdd", "vss")
+QUIET = {"vbf": ("ramp", "det", "dump", "x", "vcas", "x5", "vdet"), "ramp": ("ibias", "x5"), "det": ("dump", "vdet")}
+
+
+def apart_pairs(devices):
+    """Net pairs whose wires the layout keeps from running side by side."""
+    nets = sorted({net for device in devices for net in device["pins"].values()})
+    pairs = [[switching, net] for switching in SWITCHING for net in nets
+             if net not in SWITCHING + SUPPLIES]
+    pairs += [[quiet, net] for quiet, others in QUIET.items() for net in others]
+    return pairs
+
+
 def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
     return {"name": name, "model": model, "pins": {"d": drain, "g": gate, "s": source, "b": bulk},
             "w_um": snap(snap(finger_um) * fingers), "l_um": snap(length_um), "ng": fingers}
@@ -160,6 +174,8 @@ def size_ramp(inputs, corners, work):
         mos("mcd", "sg13_lv_pmos", "vcas", "vcas", "vdd", "vdd", bias["diode_w_um"], 1, bias["diode_l_um"]),
         mos("mdet", "sg13_lv_pmos", "det", "vdet", "ramp", "vdd", end["detector_w_um"], 1, end["detector_l_um"]),
         mos("mdk", "sg13_lv_nmos", "det", "vnb", "vss", "vss", end["sink_w_um"], 1, end["sink_l_um"]),
+        # det sits behind nanoamperes, so the reset phase pulls it low and every ramp starts with the dump off
+        mos("mdr", "sg13_lv_nmos", "det", "start_b", "vss", "vss", end["reset_w_um"], 1, end["reset_l_um"]),
         mos("msw", "sg13_lv_nmos", "dump", "det", "vss", "vss", end["switch_w_um"], 1, end["switch_l_um"]),
         # the dump device is a copy of the cascode, so the cascode's source sits where it does in reset
         mos("mdump", "sg13_lv_pmos", "dump", "vcas", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
@@ -177,11 +193,11 @@ def size_ramp(inputs, corners, work):
         "devices": devices,
         # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts.
         # ibias and x5 feed vbf and M4's source side, and the ramp's swing on them bows the ramp as well.
-        # START's edges and the dump's switching land on the ramp and on vbf through any wire beside them, and x
-        # and vcas, with x5 and vdet that follow it, step when the dump takes over.
-        "apart": [["vbf", "ramp"], ["vbf", "start"], ["vbf", "start_b"], ["ramp", "ibias"], ["ramp", "x5"],
-                  ["ramp", "start"], ["ramp", "start_b"], ["vbf", "det"], ["vbf", "dump"], ["vbf", "x"],
-                  ["vbf", "vcas"], ["vbf", "x5"], ["vbf", "vdet"]],
+        # START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the
+        # supplies. vbf sits behind megohms and integrates what it picks up, so it also keeps away from the nets
+        # that step when the dump takes over (x, with vcas, x5 and vdet that follow it, det and dump). det keeps
+        # away from its own output and its reference.
+        "apart": apart_pairs(devices),
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
                       "headroom_v": headroom, "saturation_v": needed},
@@ -203,7 +219,7 @@ def read(path):
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise SizingError(f"sizing result {path} can't be read: {error}") from None
-    for key in ("cell", "ports", "devices"):
+    for key in ("cell", "ports", "devices", "steps"):
         if key not in record:
             raise SizingError(f"sizing result {path} has no {key}")
     return record

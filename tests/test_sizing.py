@@ -75,10 +75,19 @@ def test_dump_is_a_copy_of_the_cascode(record):
     assert devices["mdet"]["pins"] == {"d": "det", "g": "vdet", "s": "ramp", "b": "vdd"}
 
 
-def test_ramp_and_vbf_are_kept_apart_from_start(record):
+def test_detector_is_cleared_in_every_reset(record):
+    devices = {device["name"]: device for device in record["devices"]}
+    assert devices["mdr"]["pins"] == {"d": "det", "g": "start_b", "s": "vss", "b": "vss"}
+    assert devices["m2"]["pins"]["g"] == "start_b"
+
+
+def test_start_has_no_signal_neighbours(record):
     apart = {frozenset(pair) for pair in record["apart"]}
-    for pair in (("ramp", "start"), ("ramp", "start_b"), ("vbf", "start"), ("vbf", "start_b"), ("vbf", "x"),
-                 ("vbf", "dump"), ("vbf", "det")):
+    nets = {net for device in record["devices"] for net in device["pins"].values()}
+    for net in nets - {"start", "start_b", "vdd", "vss"}:
+        assert frozenset(("start", net)) in apart and frozenset(("start_b", net)) in apart, net
+    assert frozenset(("start", "start_b")) not in apart
+    for pair in (("vbf", "x"), ("vbf", "dump"), ("vbf", "det"), ("det", "dump"), ("det", "vdet"), ("ramp", "ibias")):
         assert frozenset(pair) in apart, pair
 
 
