@@ -25,6 +25,7 @@ size: $(BUILD)/sizing/vtc_ramp.json
 
 netlists: size
 	$(PYTHON) -m fracdelay_sizer netlists
+	$(PYTHON) -m fracdelay_sizer tables
 
 layout: size
 	$(PYTHON) -m fracdelay_sizer.layout $(CELLS)

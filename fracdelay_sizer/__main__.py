@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import benches, kit, netlist, ngspice, paper, sizing
+from . import benches, kit, netlist, ngspice, paper, sizing, tables
 
 CELLS = ("vtc_ramp",)
 
@@ -37,15 +37,29 @@ def netlists(arguments):
     print(f"wrote {path}")
 
 
+def sizing_tables(arguments):
+    for cell in CELLS:
+        record = sizing.read(Path(arguments.build) / "sizing" / f"{cell}.json")
+        path = Path(arguments.build) / "docs" / f"{document(cell)}-sizing.md"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(tables.render(record))
+        print(f"wrote {path}")
+
+
+def document(cell):
+    return cell.replace("_", "-")
+
+
 def bless(arguments):
     for cell in CELLS:
-        built = Path(arguments.build) / "cells" / f"{cell}.spice"
-        if not built.is_file():
-            raise netlist.NetlistError(f"{built} is missing; run make netlists")
-        committed = Path("cells") / cell / f"{cell}.spice"
-        committed.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(built, committed)
-        print(f"copied {built} to {committed}")
+        for built, committed in ((Path(arguments.build) / "cells" / f"{cell}.spice", Path("cells") / cell / f"{cell}.spice"),
+                                 (Path(arguments.build) / "docs" / f"{document(cell)}-sizing.md",
+                                  Path("docs") / f"{document(cell)}-sizing.md")):
+            if not built.is_file():
+                raise netlist.NetlistError(f"{built} is missing; run make netlists")
+            committed.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(built, committed)
+            print(f"copied {built} to {committed}")
 
 
 def main(argv=None):
@@ -54,7 +68,8 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/vtc.limits.toml")
     parser.add_argument("--build", default="build")
     steps = parser.add_subparsers(dest="step", required=True)
-    for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
+    for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("tables", sizing_tables),
+                           ("bless", bless)):
         steps.add_parser(name).set_defaults(function=function)
     arguments = parser.parse_args(argv)
     try:
