@@ -19,7 +19,8 @@ set num_threads=1
 op
 let filter_ohm = 1 / @n.xdut.xmf.nsg13_lv_pmos[gds]
 let bias_v = v(ibias)
-print bias_v filter_ohm
+let gate_f = @n.xdut.xm4.nsg13_lv_pmos[cgg]
+print bias_v filter_ohm gate_f
 .endc
 .end
 """
@@ -53,8 +54,8 @@ def main(work):
     decoupling = inputs["ramp"]["decoupling_f"]
     filter_device = next(line.split() for line in netlist.read_text().splitlines() if line.startswith("xmf "))
     width, length = (float(word.split("=")[1].rstrip("u")) for word in filter_device[6:8])
-    print("| Corner | v(ibias) (V) | Filter (MOhm) | mf with 1 mV either way (MOhm) | Pole (kHz) |")
-    print("|---|---|---|---|---|")
+    print("| Corner | v(ibias) (V) | Filter (MOhm) | mf with 1 mV either way (MOhm) | M4's gate (pF) | Pole (kHz) |")
+    print("|---|---|---|---|---|---|")
     for corner in kit.corners("signoff/vtc.limits.toml"):
         deck = DECK.format(name=corner.name, models="\n".join(kit.model_lines(corner)), temp=corner.temp,
                            netlist=netlist, vdd=corner.vdd, ibias=inputs["ramp"]["ibias_a"])
@@ -63,9 +64,10 @@ def main(work):
                                          vdd=corner.vdd, bias=figures["bias_v"], drain=figures["bias_v"] + 1e-3, reverse=figures["bias_v"] - 1e-3,
                                          width=width, length=length), Path(work) / corner.name, "check")
         check_ohm = 2e-3 / abs(check["forward"] - check["backward"])
-        pole = 1 / (2 * math.pi * figures["filter_ohm"] * decoupling)
+        # vbf carries c2 and M4's gate, which is now a large part of it
+        pole = 1 / (2 * math.pi * figures["filter_ohm"] * (decoupling + figures["gate_f"]))
         print(f"| {corner.name} | {figures['bias_v']:.3f} | {figures['filter_ohm'] / 1e6:.2f} "
-              f"| {check_ohm / 1e6:.2f} | {pole / 1e3:.1f} |")
+              f"| {check_ohm / 1e6:.2f} | {figures['gate_f'] * 1e12:.3f} | {pole / 1e3:.1f} |")
 
 
 if __name__ == "__main__":

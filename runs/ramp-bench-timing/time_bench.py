@@ -1,4 +1,4 @@
-"""Times the ramp bench of the last signoff run, one corner at a time on one core."""
+"""Times the benches of the last signoff run, one corner at a time on one core."""
 
 import os
 import shutil
@@ -15,11 +15,12 @@ def main(work):
     if not init.is_file():
         sys.exit(f"{init} is missing; run signoff run signoff/vtc.toml first")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    print("| Corner | ngspice (s) | post-processing (s) |")
-    print("|---|---|---|")
-    for corner in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"):
-        source = RUN / "spec" / "ramp" / corner
-        folder = Path(work) / corner
+    print("| Bench | Corner | ngspice (s) | post-processing (s) |")
+    print("|---|---|---|---|")
+    for bench, corner in ((bench, corner) for bench in ("ramp", "reset")
+                          for corner in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")):
+        source = RUN / "spec" / bench / corner
+        folder = Path(work) / bench / corner
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         for name in ("run.sp", "cells.spice"):
@@ -30,10 +31,10 @@ def main(work):
         subprocess.run(["taskset", "-c", "0", "ngspice", "-b", "run.sp"], cwd=folder, env=env,
                        stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, check=True)
         simulated = time.perf_counter()
-        subprocess.run(["taskset", "-c", "0", sys.executable, "-m", "fracdelay_sizer.measure", "ramp", str(folder)],
+        subprocess.run(["taskset", "-c", "0", sys.executable, "-m", "fracdelay_sizer.measure", bench, str(folder)],
                        stdout=subprocess.DEVNULL, check=True)
         measured = time.perf_counter()
-        print(f"| {corner} | {simulated - start:.2f} | {measured - simulated:.2f} |")
+        print(f"| {bench} | {corner} | {simulated - start:.2f} | {measured - simulated:.2f} |")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""The ramp's wiring capacitance to start and start_b, and its pedestal at the release of reset."""
+"""The wiring capacitance of the ramp and of vbf to start and start_b, and the ramp's pedestal at the release of reset."""
 
 import argparse
 import sys
@@ -21,8 +21,9 @@ def main(argv=None):
 
     if arguments.netlist:
         pairs = parasitics.coupling(arguments.netlist)
-        print(f"ramp to start:   {parasitics.between(pairs, 'ramp', 'start') * 1e15:.3f} fF")
-        print(f"ramp to start_b: {parasitics.between(pairs, 'ramp', 'start_b') * 1e15:.3f} fF")
+        for net in ("ramp", "vbf"):
+            for switching in ("start", "start_b"):
+                print(f"{net} to {switching}: {parasitics.between(pairs, net, switching) * 1e15:.3f} fF")
     print(f"pedestal, cycle 3: {step * 1e3:+.3f} mV")
     return 0
 
