@@ -25,7 +25,6 @@ size: $(BUILD)/sizing/vtc_ramp.json
 
 netlists: size
 	$(PYTHON) -m fracdelay_sizer netlists
-	$(PYTHON) -m fracdelay_sizer tables
 
 layout: size
 	$(PYTHON) -m fracdelay_sizer.layout $(CELLS)

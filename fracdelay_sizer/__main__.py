@@ -25,36 +25,28 @@ def size(arguments):
         print(f"{entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
 
 
+def views(build, cell):
+    """(text, built path, committed path) of each view rendered from a cell's sizing result."""
+    record = sizing.read(Path(build) / "sizing" / f"{cell}.json")
+    document = cell.replace("_", "-")
+    return [(netlist.render(record), Path(build) / "cells" / f"{cell}.spice", Path("cells") / cell / f"{cell}.spice"),
+            (tables.render(record), Path(build) / "docs" / f"{document}-sizing.md", Path("docs") / f"{document}-sizing.md")]
+
+
 def netlists(arguments):
     for cell in CELLS:
-        record = sizing.read(Path(arguments.build) / "sizing" / f"{cell}.json")
-        path = Path(arguments.build) / "cells" / f"{cell}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist.render(record))
-        print(f"wrote {path}")
+        for text, path, _ in views(arguments.build, cell):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"wrote {path}")
     path = Path(arguments.build) / "cells" / "vtc_params.spice"
     path.write_text(benches.render(sizing.load_inputs(arguments.inputs)))
     print(f"wrote {path}")
 
 
-def sizing_tables(arguments):
-    for cell in CELLS:
-        record = sizing.read(Path(arguments.build) / "sizing" / f"{cell}.json")
-        path = Path(arguments.build) / "docs" / f"{document(cell)}-sizing.md"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(tables.render(record))
-        print(f"wrote {path}")
-
-
-def document(cell):
-    return cell.replace("_", "-")
-
-
 def bless(arguments):
     for cell in CELLS:
-        for built, committed in ((Path(arguments.build) / "cells" / f"{cell}.spice", Path("cells") / cell / f"{cell}.spice"),
-                                 (Path(arguments.build) / "docs" / f"{document(cell)}-sizing.md",
-                                  Path("docs") / f"{document(cell)}-sizing.md")):
+        for _, built, committed in views(arguments.build, cell):
             if not built.is_file():
                 raise netlist.NetlistError(f"{built} is missing; run make netlists")
             committed.parent.mkdir(parents=True, exist_ok=True)
@@ -68,8 +60,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/vtc.limits.toml")
     parser.add_argument("--build", default="build")
     steps = parser.add_subparsers(dest="step", required=True)
-    for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("tables", sizing_tables),
-                           ("bless", bless)):
+    for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
         steps.add_parser(name).set_defaults(function=function)
     arguments = parser.parse_args(argv)
     try:

@@ -38,7 +38,7 @@ def test_command_fails_on_a_result_without_steps(tmp_path):
     record = dict(RECORD, cell="vtc_ramp")
     del record["steps"]
     (tmp_path / "sizing" / "vtc_ramp.json").write_text(json.dumps(record))
-    result = subprocess.run([sys.executable, "-m", "fracdelay_sizer", "--build", str(tmp_path), "tables"],
+    result = subprocess.run([sys.executable, "-m", "fracdelay_sizer", "--build", str(tmp_path), "netlists"],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "has no steps" in result.stderr
