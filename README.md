@@ -34,11 +34,11 @@ Each step reads the files of the step before it and writes its own under build/.
 | Step | Command | Writes |
 |---|---|---|
 | Sizing | `make size` | build/sizing/vtc_ramp.json, every device with the reasoning behind it |
-| Netlists | `make netlists` | build/cells/vtc_ramp.spice and the bench parameters build/cells/vtc_params.spice |
+| Netlists | `make netlists` | build/cells/vtc_ramp.spice, the bench parameters build/cells/vtc_params.spice and the sizing table build/docs/vtc-ramp-sizing.md |
 | Layout | `make layout` | build/gds/vtc_ramp.gds |
 | Sign-off | `make signoff` | build/signoff/vtc/report.json |
 
-The netlists under cells/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. The lookup tables (`make lut`), the views and the datasheet are not built yet and stand on the pending list.
+The netlists under cells/ and the sizing table in docs/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. The lookup tables (`make lut`), the views and the datasheet are not built yet and stand on the pending list.
 
 ## Repository
 
