@@ -1,0 +1,41 @@
+# Ramp drift over many cycles
+
+The reset bench compares four cycles with a first cycle that follows a settled 5 us reset. The bias filter holds what a cycle leaves on vbf for 8 to 58 us (design review, R13), so four cycles can't show where the ramp settles. These runs take the same deck, benches/vtc/reset.sp, for 300 cycles at tt and ss_cold on the schematic, before and after the repair of vtc_ramp, and print the difference from cycle 1 of v(ramp) at START minus 1 ns and at the instants at which cycle 1 crosses A, mid-span and B. The figure is the one of the ramp_drift row, taken over every cycle.
+
+Each run was made with
+
+    PYTHONPATH=. .venv/bin/python runs/ramp-drift/long_run.py --cell NETLIST --corner CORNER --cycles 300 --workdir FOLDER
+
+from the repository's root, in ngspice 45 with one thread and `.options reltol=1e-4` unless a row says otherwise (`--options reltol=1e-3` or `1e-5`). The script, the deck and the post-processing that they use are those of commit 7e56dec, unchanged at 6cd2763, where the runs after the repair were made. "Before" is cells/vtc_ramp/vtc_ramp.spice at commit d866ba8, and "after" the same file at commit 6cd2763.
+
+## Results
+
+| Netlist | Corner | Cycles | reltol | Cycle 4 at B (mV) | Cycle 300 at B (mV) | Largest difference from cycle 1 (mV) |
+|---|---|---|---|---|---|---|
+| before | tt | 300 | 1e-4 | -0.837 | -2.571 | 2.571, cycle 130 |
+| before | ss_cold | 300 | 1e-4 | -0.291 | -5.486 | 5.486, cycle 300, still moving |
+| before | ss_cold | 300 | 1e-3 | +0.231 | +4.883 | 4.883, cycle 300, still moving |
+| before | tt | 60 | 1e-5 | -1.055 | -3.190 at cycle 60 | 3.194, cycle 58 |
+| after | tt | 300 | 1e-4 | +0.002 | +0.004 | 0.009, cycle 174 |
+| after | ss_cold | 300 | 1e-4 | +0.012 | +0.063 | 0.063, cycle 244 |
+| after | tt | 60 | 1e-5 | -0.003 | -0.009 at cycle 60 | 0.009, cycle 50 |
+
+Before the repair the ramp at B falls by 2.6 mV at tt within about 40 cycles, and at ss_cold it is 5.5 mV off after 300 cycles and still moving. The difference grows with the time into the ramp (at tt, cycle 300: -0.004 mV at START minus 1 ns, -0.361 mV at A, -1.479 mV at mid-span), so it is the slope that changes, through M4's gate. After the repair no instant of any cycle lies more than 0.063 mV from cycle 1, against the row's 0.5 mV.
+
+The old circuit's figures depend on the simulator's tolerance, because the source spends the end of every ramp in compliance, where m4 changes region. At tt the steady difference is 2.6 mV at reltol=1e-4 and 3.2 mV at 1e-5, and at ss_cold the default reltol of 1e-3 gives +4.9 mV where 1e-4 gives -5.5 mV. The design review's figures at ss_cold (+0.23 mV in cycle 4 and +4.9 mV in steady state) match the run at the default. Either way the old circuit lies ten times over the limit. The repaired circuit's figures agree between 1e-4 and 1e-5 to within 0.013 mV, which is the scale of the numerical scatter (at tt, cycle 125 reads +0.009 mV between cycles of +0.004 mV).
+
+## On the extracted netlist
+
+The same script was run for information on the netlist that `signoff run signoff/vtc.toml` extracted at commit 6cd2763 (build/signoff/vtc/netlists/vtc_ramp.spice).
+
+| Corner | Cycles | Cycle 4 at B (mV) | Last cycle at B (mV) | Largest difference from cycle 1 (mV) |
+|---|---|---|---|---|
+| tt | 300 | +0.008 | +0.043 | 0.051, cycle 47 |
+| ss_cold | 300 | +0.022 | +0.165 | 0.165, cycle 244 |
+| ff_hot | 150 | -0.010 | -0.008 | 0.016, cycle 3 |
+| sf_hot | 150 | -0.009 | +0.003 | 0.009, cycle 4 |
+| fs_cold | 150 | +0.018 | +0.124 | 0.125, cycle 119 |
+
+The extracted netlist settles within about 100 cycles at every corner and stays within 0.165 mV of cycle 1. At ss_cold, where the bias filter is slowest, the wiring adds 0.1 mV to the schematic's 0.063 mV.
+
+These runs were not made on the extracted netlist of the old circuit.
