@@ -1,23 +1,28 @@
-# Run time of the ramp bench and of the sign-off run
+# Run time of the converter's benches and of the sign-off run
 
-The ramp bench is the only bench of the converter so far. It runs one transient of 3 us per corner on the extracted vtc_ramp, with a 0.5 ns largest step, and the post-processing reads the raw file back.
+The converter has two benches so far, both on the extracted vtc_ramp. The ramp bench runs one transient of 3 us per corner, and the reset bench one of 9 us (a 5 us reset and four cycles), each with a 0.5 ns largest step, and the post-processing reads the raw file back.
 
-| Corner | ngspice (s) | post-processing (s) |
-|---|---|---|
-| tt | 4.16 | 0.38 |
-| ss_cold | 4.40 | 0.30 |
-| ff_hot | 3.58 | 0.38 |
-| sf_hot | 3.46 | 0.42 |
-| fs_cold | 3.19 | 0.31 |
+| Bench | Corner | ngspice (s) | post-processing (s) |
+|---|---|---|---|
+| ramp | tt | 7.45 | 0.44 |
+| ramp | ss_cold | 9.79 | 0.44 |
+| ramp | ff_hot | 6.82 | 0.42 |
+| ramp | sf_hot | 6.67 | 0.51 |
+| ramp | fs_cold | 5.71 | 0.30 |
+| reset | tt | 16.30 | 0.45 |
+| reset | ss_cold | 21.18 | 0.27 |
+| reset | ff_hot | 16.17 | 0.31 |
+| reset | sf_hot | 17.80 | 0.31 |
+| reset | fs_cold | 15.10 | 0.35 |
 
-The five corners take 20.4 s of ngspice on one core, or 0.34 core-minutes. The table was printed by `.venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0). The decks came from the run at commit ffd6c8d, and the script is the one committed at 8ab8a43.
+The ten runs take 123 s of ngspice on one core, or 2.1 core-minutes, of which the reset bench is 87 s. The ramp bench takes about twice as long as on the first cut of vtc_ramp (3.2 to 4.4 s), because the repaired cell has more devices and the extracted netlist more wiring. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0). The decks and the script are those of commit 2e2bde1.
 
 ## Whole runs
 
 | Run | Cores | Wall time | Checks (s) |
 |---|---|---|---|
-| `signoff run signoff/vtc.toml` | 8 | 15.2 s (54.6 s of CPU) | drc 14.0, spec 7.4, pex 2.1, lvs 1.0 |
-| `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 26.6 s (47.1 s of CPU) | spec 25.3, drc 18.8, pex 7.1, lvs 1.1 |
-| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 88.7 s | install and tests, build, sign-off |
+| `signoff run signoff/vtc.toml` | 8 | 37.9 s (195 s of CPU) | spec 36, drc 15, pex 2, lvs 1 |
+| `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 84.6 s (151 s of CPU) | spec 83, drc 20, pex 7, lvs 1 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 147.8 s | install and tests, build, sign-off |
 
-Checks run side by side, so their times add up to more than the wall time. The two sign-off runs were made at commit ffd6c8d and the clean clone at commit 8ab8a43, which adds only the timing script, on this machine with nothing else running. The clean clone had no shared/ folder beside it, so its lock check was not applicable, and the 8-core runs in this folder did run it. The budget of the architecture allows 20 minutes for `signoff run vtc` on 8 cores and 100 minutes for the whole of CI on two.
+Checks run side by side, so their times add up to more than the wall time. All three runs were made at commit 2e2bde1 on this machine with nothing else running, and the clean clone had a read-only copy of shared/ beside it, so its lock check ran. The budget of the architecture allows 20 minutes for `signoff run vtc` on 8 cores and 100 minutes for the whole of CI on two.
