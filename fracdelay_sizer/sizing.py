@@ -76,6 +76,11 @@ def density_at(device, gm_id, length_um, vds, corner, folder):
     return float(np.interp(gm_id, ratio[index:index - 2:-1], current[index:index - 2:-1]))
 
 
+# START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the supplies.
+# vbf sits behind the filter's megohms and keeps what it picks up, so it also keeps away from the ramp and from the
+# nets that step when the dump takes over (x, with vcas, x5 and vdet that follow it, det and dump). ibias and x5 feed
+# vbf and M4's source side, and the ramp's swing on them bows the ramp. det keeps away from its output and its
+# reference.
 SWITCHING = ("start", "start_b")
 SUPPLIES = ("vdd", "vss")
 QUIET = {"vbf": ("ramp", "det", "dump", "x", "vcas", "x5", "vdet"), "ramp": ("ibias", "x5"), "det": ("dump", "vdet")}
@@ -191,12 +196,6 @@ def size_ramp(inputs, corners, work):
         "cell": "vtc_ramp",
         "ports": ["vdd", "vss", "ibias", "start", "ramp"],
         "devices": devices,
-        # vbf sits behind the filter's megohms, so a femtofarad from the ramp moves M4's gate by millivolts.
-        # ibias and x5 feed vbf and M4's source side, and the ramp's swing on them bows the ramp as well.
-        # START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the
-        # supplies. vbf sits behind megohms and integrates what it picks up, so it also keeps away from the nets
-        # that step when the dump takes over (x, with vcas, x5 and vdet that follow it, det and dump). det keeps
-        # away from its own output and its reference.
         "apart": apart_pairs(devices),
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
