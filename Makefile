@@ -2,6 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 BUILD := build
+SIZER = $(PYTHON) -m fracdelay_sizer --build $(BUILD)
 CELLS := vtc_ramp
 
 .PHONY: all setup lut size netlists layout views signoff datasheet bless test clean
@@ -19,15 +20,15 @@ lut:
 	@echo "lookup tables are not built yet (pending row sizer:lut)" >&2; exit 1
 
 $(BUILD)/sizing/vtc_ramp.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
-	$(PYTHON) -m fracdelay_sizer size
+	$(SIZER) size
 
 size: $(BUILD)/sizing/vtc_ramp.json
 
 netlists: size
-	$(PYTHON) -m fracdelay_sizer netlists
+	$(SIZER) netlists
 
 layout: size
-	$(PYTHON) -m fracdelay_sizer.layout $(CELLS)
+	$(SIZER) layout $(CELLS)
 
 views:
 	@echo "views are not built yet (pending rows views:*)" >&2; exit 1
@@ -40,7 +41,7 @@ datasheet:
 
 # Developer target, never run in CI: copies the rebuilt netlists over the committed ones.
 bless: netlists
-	$(PYTHON) -m fracdelay_sizer bless
+	$(SIZER) bless
 
 test:
 	$(PYTHON) -m pytest -q

@@ -3,9 +3,10 @@
 import argparse
 import shutil
 import sys
+import time
 from pathlib import Path
 
-from . import benches, kit, netlist, ngspice, paper, sizing, tables
+from . import BUILD, benches, kit, netlist, ngspice, paper, sizing, tables
 
 CELLS = ("vtc_ramp",)
 
@@ -44,6 +45,21 @@ def netlists(arguments):
     print(f"wrote {path}")
 
 
+def layout(arguments):
+    from .layout import LayoutError, generate
+
+    for cell in arguments.cells or CELLS:
+        start = time.monotonic()
+        try:
+            path, bbox = generate(cell, build=arguments.build)
+        except LayoutError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {path}: {bbox.width():.2f} x {bbox.height():.2f} um = {bbox.width() * bbox.height():.0f} um2 "
+              f"in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def bless(arguments):
     for cell in CELLS:
         for _, built, committed in views(arguments.build, cell):
@@ -58,17 +74,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="fracdelay_sizer")
     parser.add_argument("--inputs", default="sizing/vtc.toml")
     parser.add_argument("--limits", default="signoff/vtc.limits.toml")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--build", default=str(BUILD))
     steps = parser.add_subparsers(dest="step", required=True)
     for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
         steps.add_parser(name).set_defaults(function=function)
+    drawing = steps.add_parser("layout", help="lay out cells, each from build/sizing/CELL.json")
+    drawing.add_argument("cells", nargs="*", help=f"default: {' '.join(CELLS)}")
+    drawing.set_defaults(function=layout)
     arguments = parser.parse_args(argv)
     try:
-        arguments.function(arguments)
+        return arguments.function(arguments) or 0
     except (kit.KitError, ngspice.SimulationError, sizing.SizingError, netlist.NetlistError, paper.InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

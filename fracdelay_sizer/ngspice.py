@@ -10,7 +10,8 @@ from . import kit
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-FAILURE = re.compile(r"^(?:Error|.*\bfailed\b|.*\bmeasure\b.*\bnot found\b|.*Simulation interrupted)", re.I)
+FAILURE = re.compile(r"^(?:Error|.*\bfailed\b|.*\bmeasure\b.*\bnot found\b|.*Simulation interrupted"
+                     r"|.*vector .* is not available)", re.I)
 
 
 class SimulationError(RuntimeError):

@@ -1,8 +1,4 @@
-"""First-cut sizing of the ramp generator from the PPM ADC paper's equations (Section III-A).
-
-The gm/ID lookup tables will replace the probe below. Until then, the current density at a
-chosen gm/ID comes from one DC sweep of the kit's device at the typical corner.
-"""
+"""First-cut sizing of the ramp generator, and the sizing result that netlists and layouts read."""
 
 import json
 import math
@@ -14,9 +10,13 @@ import numpy as np
 from . import kit, ngspice, paper
 
 BOLTZMANN = 1.380649e-23
-GRID_UM = 0.01
+# Widths and lengths step in 10 nm, twice the manufacturing grid, so that a small change in a device's
+# current density moves no netlist.
+SIZING_GRID_UM = 0.01
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
+# Terminals of each device model, in netlist order
+MODELS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus")}
 
 
 class SizingError(RuntimeError):
@@ -24,7 +24,7 @@ class SizingError(RuntimeError):
 
 
 def snap(value_um):
-    return round(round(value_um / GRID_UM) * GRID_UM, 2)
+    return round(round(value_um / SIZING_GRID_UM) * SIZING_GRID_UM, 2)
 
 
 def load_inputs(path):
@@ -55,7 +55,8 @@ def probe_deck(device, length_um, vds, corner):
 
 
 def density_at(device, gm_id, length_um, vds, corner, folder):
-    """Drain current per um of width at a given gm/ID, from a DC sweep of a 1 um wide device."""
+    """Drain current per um of width at a given gm/ID, from a DC sweep of a 1 um wide device. The
+    gm/ID lookup tables will replace this probe."""
     ngspice.run(probe_deck(device, length_um, vds, corner), folder, "probe")
     path = Path(folder) / "probe.txt"
     try:
@@ -76,23 +77,40 @@ def density_at(device, gm_id, length_um, vds, corner, folder):
     return float(np.interp(gm_id, ratio[index:index - 2:-1], current[index:index - 2:-1]))
 
 
-# START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the supplies.
-# vbf sits behind the filter's megohms and keeps what it picks up, so it also keeps away from the ramp and from the
-# nets that step when the dump takes over (x, with vcas, x5 and vdet that follow it, det and dump). ibias and x5 feed
-# vbf and M4's source side, and the ramp's swing on them bows the ramp. det keeps away from its output and its
-# reference.
-SWITCHING = ("start", "start_b")
-SUPPLIES = ("vdd", "vss")
-QUIET = {"vbf": ("ramp", "det", "dump", "x", "vcas", "x5", "vdet"), "ramp": ("ibias", "x5"), "det": ("dump", "vdet")}
+def apart_pairs(devices, rules):
+    """Net pairs whose wires the layout keeps from running side by side, from the sizing inputs: every
+    switching net with every net but the supplies and the other switching nets, and each quiet net with
+    the nets listed under it."""
+    nets = {net for device in devices for net in device["pins"].values()}
 
+    def names(value, where):
+        if not isinstance(value, list) or not all(isinstance(net, str) for net in value):
+            raise SizingError(f"sizing inputs: {where} must be a list of net names, not {value!r}")
+        unknown = [net for net in value if net not in nets]
+        if unknown:
+            raise SizingError(f"sizing inputs: {where} names {', '.join(unknown)}, which no device connects to")
+        return value
 
-def apart_pairs(devices):
-    """Net pairs whose wires the layout keeps from running side by side."""
-    nets = sorted({net for device in devices for net in device["pins"].values()})
-    pairs = [[switching, net] for switching in SWITCHING for net in nets
-             if net not in SWITCHING + SUPPLIES]
-    pairs += [[quiet, net] for quiet, others in QUIET.items() for net in others]
+    for key in ("switching", "supplies", "quiet"):
+        if key not in rules:
+            raise SizingError(f"sizing inputs: the kept-apart nets lack {key}")
+    switching = names(rules["switching"], "switching")
+    supplies = names(rules["supplies"], "supplies")
+    if not isinstance(rules["quiet"], dict):
+        raise SizingError(f"sizing inputs: quiet must be a table of net lists, not {rules['quiet']!r}")
+    pairs = [[one, net] for one in switching for net in sorted(nets) if net not in switching + supplies]
+    for quiet, others in rules["quiet"].items():
+        names([quiet], "quiet")
+        pairs += [[quiet, net] for net in names(others, f"quiet.{quiet}")]
     return pairs
+
+
+def headroom_margin(vdd_min, end_v, source_gm_id, cascode_gm_id, required):
+    """What is left of the lowest supply over B once M4 and M3 take their 2 I / gm each."""
+    margin = vdd_min - end_v - 2 / source_gm_id - 2 / cascode_gm_id
+    if margin < required:
+        raise SizingError(f"headroom margin {margin:.4f} V is below {required} V at VDD {vdd_min} V")
+    return margin
 
 
 def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
@@ -102,7 +120,7 @@ def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
 
 def size_ramp(inputs, corners, work):
     """Device list and reasoning of the ramp generator."""
-    missing = [name for name in ("converter", "ramp", "cascode_bias", "end_of_ramp") if name not in inputs]
+    missing = [name for name in ("converter", "ramp", "cascode_bias", "end_of_ramp", "apart") if name not in inputs]
     if missing:
         raise SizingError(f"sizing inputs lack the tables {', '.join(missing)}")
     numbers = paper.from_inputs(inputs["converter"])
@@ -135,9 +153,9 @@ def size_ramp(inputs, corners, work):
     cascode_vdsat = 2 / choice["cascode_gm_id"]
     headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V", "the ramp must stay linear up to B at the lowest supply")
     needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V", "M4 and M3 in series must both stay saturated")
-    margin = step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4", headroom - needed, "V", "what is left for the reset switch and for process spread")
-    if margin < choice["headroom_margin_v"]:
-        raise SizingError(f"headroom margin {margin:.3f} V is below {choice['headroom_margin_v']} V at VDD {vdd_min} V")
+    step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4",
+         headroom_margin(vdd_min, numbers.end_v, choice["source_gm_id"], choice["cascode_gm_id"],
+                         choice["headroom_margin_v"]), "V", "what is left for the reset switch and for process spread")
 
     unit_current = choice["ibias_a"] / 2
     units = round(2 * ratio)
@@ -196,7 +214,7 @@ def size_ramp(inputs, corners, work):
         "cell": "vtc_ramp",
         "ports": ["vdd", "vss", "ibias", "start", "ramp"],
         "devices": devices,
-        "apart": apart_pairs(devices),
+        "apart": apart_pairs(devices, inputs["apart"]),
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
                       "headroom_v": headroom, "saturation_v": needed},
@@ -210,15 +228,59 @@ def write(record, path):
     path.write_text(json.dumps(record, indent=2) + "\n")
 
 
-def read(path):
+def check(record, source="sizing result"):
+    """Refuses a record that a netlist or a layout could not be drawn from."""
+    if not isinstance(record, dict):
+        raise SizingError(f"{source} is no JSON object")
+    for key in ("cell", "ports", "devices"):
+        if key not in record:
+            raise SizingError(f"{source} has no {key}")
+    if not isinstance(record["ports"], list) or not all(isinstance(port, str) for port in record["ports"]):
+        raise SizingError(f"{source}: ports must be a list of names")
+    if not isinstance(record["devices"], list) or not record["devices"]:
+        raise SizingError(f"{source}: devices must be a list with at least one device")
+
+    names = set()
+    for index, device in enumerate(record["devices"]):
+        label = device.get("name", f"number {index + 1}") if isinstance(device, dict) else f"number {index + 1}"
+        try:
+            terminals = MODELS.get(device["model"])
+            if terminals is None:
+                raise SizingError(f"{source}: device {label} has model {device['model']!r}, which the tool does not know")
+            if set(device["pins"]) != set(terminals) or not all(isinstance(net, str) for net in device["pins"].values()):
+                raise SizingError(f"{source}: device {label} needs pins {', '.join(terminals)}, each on a net name")
+            sizes = [float(device["w_um"]), float(device["l_um"])]
+            fingers = device["ng"] if device["model"] != "cap_cmim" else 1
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise SizingError(f"{source}: device {label} has a missing or garbled entry {error}") from None
+        if not all(size > 0 for size in sizes) or isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise SizingError(f"{source}: device {label} has a size out of range")
+        if label in names:
+            raise SizingError(f"{source}: device name {label} appears twice")
+        names.add(label)
+
+    nets = {net for device in record["devices"] for net in device["pins"].values()}
+    pairs = record.get("apart", [])
+    if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 and
+                                              all(isinstance(net, str) for net in pair) and pair[0] != pair[1]
+                                              for pair in pairs):
+        raise SizingError(f"{source}: apart must be a list of pairs of two different net names, not {json.dumps(pairs)}")
+    for pair in pairs:
+        for net in pair:
+            if net not in nets:
+                raise SizingError(f"{source}: apart pair {pair} names net {net}, which no device of the cell connects to")
+
+
+def read(path, cell=None):
+    """The sizing result at path, checked; cell, where given, must be the one it sizes."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"sizing result {path} is missing; run make size")
     try:
         record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"sizing result {path} can't be read: {error}") from None
-    for key in ("cell", "ports", "devices", "steps"):
-        if key not in record:
-            raise SizingError(f"sizing result {path} has no {key}")
+    check(record, f"sizing result {path}")
+    if cell is not None and record["cell"] != cell:
+        raise SizingError(f"sizing result {path} is for cell {record['cell']}, not {cell}")
     return record

@@ -1,5 +1,7 @@
 """The sizing table of a cell, written from its sizing result for the cell's design note."""
 
+from . import sizing
+
 PREFIXES = ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
 
 
@@ -13,6 +15,8 @@ def quantity(value, unit):
 
 def render(record):
     cell = record["cell"]
+    if not isinstance(record.get("steps"), list):
+        raise sizing.SizingError(f"the sizing result of {cell} has no steps")
     lines = [
         f"# Sizing of {cell}",
         "",

@@ -1,13 +1,15 @@
 """Tests of the layout generator on a small cell of our own."""
 
 import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from fracdelay_sizer.__main__ import main
 from fracdelay_sizer.layout import LayoutError, generate, load_kit
-from fracdelay_sizer.layout.__main__ import main
 from fracdelay_sizer.layout.technology import TRACK
+from fracdelay_sizer.sizing import SizingError
 
 METAL_LAYERS = {8, 10, 30, 50, 67, 126}
 TEXT_PURPOSE = 25
@@ -18,36 +20,12 @@ WIRE_WIDTH = 200
 # A wire's end, via pad included, is shorter than this
 END_LENGTH = 300
 
-INVERTER = {
-    "cell": "inverter",
-    "ports": ["vdd", "vss", "in", "out"],
-    "devices": [
-        {"name": "mp", "model": "sg13_lv_pmos", "pins": {"d": "out", "g": "in", "s": "vdd", "b": "vdd"},
-         "w_um": 1.0, "l_um": 0.13, "ng": 1},
-        {"name": "mn", "model": "sg13_lv_nmos", "pins": {"d": "out", "g": "in", "s": "vss", "b": "vss"},
-         "w_um": 0.6, "l_um": 0.13, "ng": 2},
-        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "out", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0},
-    ],
-}
-
-
-def mos(name, model, drain, gate, source, w_um):
-    return {"name": name, "model": model, "pins": {"d": drain, "g": gate, "s": source, "b": source},
-            "w_um": w_um, "l_um": 0.13, "ng": 1}
-
-
+CASES = Path(__file__).parent / "cases"
+INVERTER = json.loads((CASES / "inverter.json").read_text())
 # Two inverters, each driving its own MIM. Left alone, the trunks of a and b are neighbours, the top
 # plates of c1 and c2 face each other, and the buses and Metal3 wires of a and in1 run side by side.
-TWO_INVERTERS = {
-    "cell": "pair",
-    "ports": ["vdd", "vss", "in1", "in2", "a", "b"],
-    "devices": [
-        mos("mp1", "sg13_lv_pmos", "a", "in1", "vdd", 1.0), mos("mn1", "sg13_lv_nmos", "a", "in1", "vss", 0.6),
-        mos("mp2", "sg13_lv_pmos", "b", "in2", "vdd", 1.0), mos("mn2", "sg13_lv_nmos", "b", "in2", "vss", 0.6),
-        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "a", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0},
-        {"name": "c2", "model": "cap_cmim", "pins": {"plus": "b", "minus": "vdd"}, "w_um": 5.0, "l_um": 5.0},
-    ],
-}
+PAIR = json.loads((CASES / "pair.json").read_text())
+TWO_INVERTERS = {key: value for key, value in PAIR.items() if key != "apart"}
 
 
 def write(path, text):
@@ -73,26 +51,21 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(tmp_path):
 
 def test_missing_sizing_result_names_the_file(tmp_path):
     missing = tmp_path / "inverter.json"
-    with pytest.raises(LayoutError, match=f"{missing} is missing"):
+    with pytest.raises(SizingError, match=f"{missing} is missing"):
         generate("inverter", missing, tmp_path / "inverter.gds")
-
-
-def test_garbled_sizing_result_is_refused(tmp_path):
-    sizing = write(tmp_path / "inverter.json", '{"cell": "inverter", "ports": [')
-    with pytest.raises(LayoutError, match="not valid JSON"):
-        generate("inverter", sizing, tmp_path / "inverter.gds")
-
-    record = json.loads(json.dumps(INVERTER))
-    del record["devices"][1]["w_um"]
-    write(sizing, json.dumps(record))
-    with pytest.raises(LayoutError, match="device mn has a missing or garbled entry .w_um."):
-        generate("inverter", sizing, tmp_path / "inverter.gds")
     assert not (tmp_path / "inverter.gds").exists()
 
 
 def test_command_line_reports_a_missing_sizing_result(tmp_path, capsys):
-    assert main(["inverter", "--sizing", str(tmp_path / "inverter.json"), "--gds", str(tmp_path / "x.gds")]) == 1
+    assert main(["--build", str(tmp_path), "layout", "inverter"]) == 1
     assert "is missing" in capsys.readouterr().err
+
+
+def test_command_line_writes_under_its_build_root(tmp_path):
+    (tmp_path / "sizing").mkdir()
+    write(tmp_path / "sizing" / "inverter.json", json.dumps(INVERTER))
+    assert main(["--build", str(tmp_path), "layout", "inverter"]) == 0
+    assert (tmp_path / "gds" / "inverter.gds").is_file()
 
 
 def test_missing_pdk_root_is_named(tmp_path, monkeypatch):
@@ -157,8 +130,8 @@ def test_apart_nets_get_no_neighbouring_tracks(tmp_path):
     assert abs(rows["a"] - rows["b"]) == TRACK
     assert side_by_side(nets, "a", "in1")
 
-    pairs = [["a", "b"], ["a", "in1"]]
-    sizing = write(tmp_path / "apart.json", json.dumps(dict(TWO_INVERTERS, apart=pairs)))
+    pairs = PAIR["apart"]
+    sizing = write(tmp_path / "apart.json", json.dumps(PAIR))
     apart, _ = generate("pair", sizing, tmp_path / "apart.gds")
     rows, nets = trunk_rows(apart), read_nets(apart, names)
     for first, second in pairs:
@@ -169,19 +142,6 @@ def test_apart_nets_get_no_neighbouring_tracks(tmp_path):
     plate_a, plate_b = nets["a"][-1].bbox(), nets["b"][-1].bbox()
     gap = db.Region(db.Box(plate_a.right, plate_a.bottom, plate_b.left, plate_a.top))
     assert not (gap & (nets["vdd"][-1] + nets["vss"][-1])).is_empty()
-
-
-def test_apart_pair_with_a_missing_net_is_refused(tmp_path):
-    sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=[["a", "b"], ["a", "nowire"]])))
-    with pytest.raises(LayoutError, match=r"apart pair \['a', 'nowire'\] names net nowire, which no device"):
-        generate("pair", sizing, tmp_path / "pair.gds")
-
-
-@pytest.mark.parametrize("apart", ["a b", [["a"]], [["a", "b", "in1"]], [["a", "a"]], [["a", 3]], {"a": "b"}])
-def test_garbled_apart_is_refused(tmp_path, apart):
-    sizing = write(tmp_path / "pair.json", json.dumps(dict(TWO_INVERTERS, apart=apart)))
-    with pytest.raises(LayoutError, match="apart must be a list of pairs of two different net names"):
-        generate("pair", sizing, tmp_path / "pair.gds")
 
 
 def test_apart_drain_and_source_of_one_device_are_refused(tmp_path):

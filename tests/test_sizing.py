@@ -1,10 +1,12 @@
 import copy
+import json
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from fracdelay_sizer import kit, netlist, sizing
+from fracdelay_sizer import kit, netlist, ngspice, sizing
 
 ROOT_INPUTS = "sizing/vtc.toml"
 
@@ -14,9 +16,15 @@ def test_mim_side_for_one_picofarad():
     assert sizing.mim_side_um(1.0e-12) == pytest.approx(25.77, abs=0.01)
 
 
-def test_snap_to_layout_grid():
+def test_snap_to_sizing_grid():
     assert sizing.snap(0.8022) == 0.8
     assert sizing.snap(3.6149) == 3.61
+    assert sizing.snap(3.6151) == 3.62
+
+
+def test_sizing_grid_is_a_multiple_of_the_manufacturing_grid():
+    from fracdelay_sizer.layout.rules import GRID, nm
+    assert nm(sizing.SIZING_GRID_UM) % GRID == 0
 
 
 @pytest.fixture(scope="module")
@@ -151,14 +159,14 @@ def test_netlist_lines(record):
 def test_netlist_rejects_unknown_model(record):
     broken = copy.deepcopy(record)
     broken["devices"][0]["model"] = "nokit_pmos"
-    with pytest.raises(netlist.NetlistError, match="nokit_pmos"):
+    with pytest.raises(sizing.SizingError, match="nokit_pmos"):
         netlist.render(broken)
 
 
 def test_netlist_rejects_missing_pin(record):
     broken = copy.deepcopy(record)
     del broken["devices"][0]["pins"]["b"]
-    with pytest.raises(netlist.NetlistError, match="pins"):
+    with pytest.raises(sizing.SizingError, match="pins"):
         netlist.render(broken)
 
 
@@ -167,3 +175,167 @@ def test_size_command_without_pdk_fails(no_pdk, tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "PDK_ROOT" in result.stderr
+
+
+# Headroom: 1.14 V - B - 2/14 - 2/25 = 0.2233929 V at gm/ID 14 and 25
+HEADROOM_MARGIN_V = 1.14 - 0.69375 - 2 / 14 - 2 / 25
+
+
+@pytest.mark.parametrize("required, short", [(HEADROOM_MARGIN_V + 1e-3, True), (HEADROOM_MARGIN_V - 1e-3, False)])
+def test_headroom_margin_either_side_of_its_limit(tmp_path, inputs, corners, monkeypatch, required, short):
+    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
+    inputs["ramp"]["headroom_margin_v"] = required
+    if short:
+        with pytest.raises(sizing.SizingError, match="headroom margin 0.2234 V is below"):
+            sizing.size_ramp(inputs, corners, tmp_path)
+    else:
+        record = sizing.size_ramp(inputs, corners, tmp_path)
+        assert step(record, "headroom margin") == pytest.approx(HEADROOM_MARGIN_V, abs=1e-9)
+
+
+def reference_density(device, gm_id, length_um, vds, corner, folder):
+    """The same density from ngspice's own gm and ids over a 1 mV sweep, a second simulation."""
+    sign = -1 if device.endswith("pmos") else 1
+    point = f"@n.xm1.n{device}"
+    deck = "\n".join([f"reference {device}", *kit.model_lines(corner), f".temp {corner.temp}",
+                      f"vd d 0 {sign * vds}", "vg g 0 0", f"xm1 d g 0 0 {device} w=1u l={length_um}u ng=1 m=1",
+                      ".control", "set num_threads=1", f"save {point}[gm] {point}[ids]",
+                      f"dc vg 0 {sign * corner.vdd} {sign * 0.001}", f"wrdata reference.txt {point}[gm] {point}[ids]",
+                      ".endc", ".end", ""])
+    ngspice.run(deck, folder, "reference")
+    data = np.loadtxt(folder / "reference.txt")
+    gm, current = np.abs(data[:, 1]), np.abs(data[:, 3])
+    keep = current > 1e-12
+    ratio, current = gm[keep] / current[keep], current[keep]
+    peak = np.argmax(ratio)
+    return float(np.interp(gm_id, ratio[peak:][::-1], current[peak:][::-1]))
+
+
+@pytest.mark.parametrize("device, gm_id, length_um", [("sg13_lv_pmos", 14, 4.0), ("sg13_lv_nmos", 20, 2.0)])
+def test_probe_density_against_a_second_simulation(tmp_path, corners, device, gm_id, length_um):
+    # The probe's 5 mV gradient lies within 0.15 % of ngspice's gm here; a 10 mV step is 0.4 to 0.5 % off.
+    typical = corners[0]
+    probed = sizing.density_at(device, gm_id, length_um, 0.3, typical, tmp_path / "probe")
+    assert probed == pytest.approx(reference_density(device, gm_id, length_um, 0.3, typical, tmp_path / "reference"),
+                                   rel=2.5e-3)
+
+
+def test_every_sizing_input_is_read(tmp_path, inputs, corners, monkeypatch):
+    from fracdelay_sizer import benches
+    read = set()
+
+    class Recording(dict):
+        def __init__(self, table, name=""):
+            super().__init__({key: Recording(value, f"{name}{key}.") if isinstance(value, dict) else value
+                              for key, value in table.items()})
+            self.name = name
+
+        def __getitem__(self, key):
+            read.add(self.name + key)
+            return super().__getitem__(key)
+
+        def get(self, key, default=None):
+            read.add(self.name + key)
+            return super().get(key, default)
+
+        def items(self):
+            read.update(self.name + key for key in self)
+            return super().items()
+
+    def keys(table, name=""):
+        return {found for key, value in table.items()
+                for found in (keys(value, f"{name}{key}.") if isinstance(value, dict) else [name + key])}
+
+    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
+    recording = Recording(inputs)
+    sizing.size_ramp(recording, corners, tmp_path)
+    benches.render(recording)
+    assert keys(inputs) - read == set()
+
+
+SMALL = {"cell": "pair", "ports": ["a", "vss"], "devices": [
+    {"name": "m1", "model": "sg13_lv_nmos", "pins": {"d": "a", "g": "b", "s": "vss", "b": "vss"},
+     "w_um": 1.0, "l_um": 0.13, "ng": 2},
+    {"name": "c1", "model": "cap_cmim", "pins": {"plus": "a", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0}],
+    "apart": [["a", "b"]]}
+
+
+def written(tmp_path, record):
+    path = tmp_path / "pair.json"
+    path.write_text(record if isinstance(record, str) else json.dumps(record))
+    return path
+
+
+def test_sizing_result_is_read_back(tmp_path):
+    assert sizing.read(written(tmp_path, SMALL), "pair") == SMALL
+
+
+def test_missing_sizing_result_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="pair.json is missing"):
+        sizing.read(tmp_path / "pair.json")
+
+
+@pytest.mark.parametrize("text, message", [('{"cell": "pair", "ports": [', "can't be read"),
+                                           ("[1, 2]", "no JSON object"), ("\udcff", "can't be read")])
+def test_garbled_sizing_result_fails(tmp_path, text, message):
+    path = tmp_path / "pair.json"
+    path.write_bytes(text.encode("utf-8", "surrogateescape"))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read(path)
+
+
+def test_sizing_result_of_another_cell_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="is for cell pair, not vtc_ramp"):
+        sizing.read(written(tmp_path, SMALL), "vtc_ramp")
+
+
+def broken(change):
+    record = copy.deepcopy(SMALL)
+    change(record)
+    return record
+
+
+@pytest.mark.parametrize("record, message", [
+    (broken(lambda r: r.pop("devices")), "has no devices"),
+    (broken(lambda r: r.update(ports="a vss")), "ports must be a list of names"),
+    (broken(lambda r: r.update(devices=[])), "at least one device"),
+    (broken(lambda r: r["devices"][0].pop("w_um")), "device m1 has a missing or garbled entry 'w_um'"),
+    (broken(lambda r: r["devices"][0].update(l_um="short")), "device m1 has a missing or garbled entry"),
+    (broken(lambda r: r["devices"][0].update(model="nokit_nmos")), "model 'nokit_nmos', which the tool does not know"),
+    (broken(lambda r: r["devices"][0]["pins"].pop("b")), "device m1 needs pins d, g, s, b"),
+    (broken(lambda r: r["devices"][0].update(w_um=0.0)), "device m1 has a size out of range"),
+    (broken(lambda r: r["devices"][0].update(ng=0)), "device m1 has a size out of range"),
+    (broken(lambda r: r["devices"][0].update(ng=1.5)), "device m1 has a size out of range"),
+    (broken(lambda r: r["devices"][1].update(name="m1")), "device name m1 appears twice"),
+    (broken(lambda r: r["apart"].append(["a", "nowire"])), r"apart pair \['a', 'nowire'\] names net nowire"),
+])
+def test_garbled_device_or_field_fails(tmp_path, record, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read(written(tmp_path, record))
+
+
+@pytest.mark.parametrize("apart", ["a b", [["a"]], [["a", "b", "vss"]], [["a", "a"]], [["a", 3]], {"a": "b"}])
+def test_garbled_apart_fails(tmp_path, apart):
+    with pytest.raises(sizing.SizingError, match="apart must be a list of pairs of two different net names"):
+        sizing.read(written(tmp_path, dict(SMALL, apart=apart)))
+
+
+def test_apart_pairs_from_the_inputs(inputs):
+    devices = SMALL["devices"] + [{"pins": {"d": "start", "g": "start_b", "s": "vdd", "b": "vdd"}}]
+    rules = {"switching": ["start", "start_b"], "supplies": ["vdd", "vss"], "quiet": {"a": ["b"]}}
+    pairs = sizing.apart_pairs(devices, rules)
+    assert sorted(map(tuple, pairs)) == [("a", "b"), ("start", "a"), ("start", "b"), ("start_b", "a"), ("start_b", "b")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rules: rules.pop("quiet"), "lack quiet"),
+    (lambda rules: rules.update(switching="start"), "switching must be a list of net names"),
+    (lambda rules: rules.update(quiet=["a", "b"]), "quiet must be a table"),
+    (lambda rules: rules["quiet"].update(a=["nowire"]), "quiet.a names nowire, which no device connects to"),
+    (lambda rules: rules["quiet"].update(nowire=["a"]), "quiet names nowire"),
+])
+def test_garbled_apart_inputs_fail(change, message):
+    rules = {"switching": ["a"], "supplies": ["vss"], "quiet": {"a": ["b"]}}
+    change(rules)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.apart_pairs(SMALL["devices"], rules)

@@ -1,7 +1,6 @@
 """Row-based layout of a sized analog cell with laygo2."""
 
 import itertools
-import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,14 +9,14 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
+from .. import BUILD, sizing
 from .gds import to_layout, write_gds
-from .kit import BUILD, KIT_NAME, LayoutError, load_kit
-from .rules import nm, rule, snap_up
-from .technology import (GATE_POLY_PAD, GRID, LIBRARY, TRACK, VIA1_M1_PAD, VIA_PAD_LENGTH, drawing, load_grids,
+from .kit import KIT_NAME, LayoutError, load_kit
+from .rules import GRID, nm, rule, snap_up
+from .technology import (GATE_POLY_PAD, LIBRARY, TRACK, VIA1_M1_PAD, VIA_PAD_LENGTH, drawing, load_grids,
                          load_templates)
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
-TERMINALS = {"nmos": ("d", "g", "s", "b"), "pmos": ("d", "g", "s", "b"), "cmim": ("plus", "minus")}
 
 poly_to_activ = rule("Gat_d")
 contact = rule("Cnt_a")
@@ -92,61 +91,13 @@ class Slab:
 
 
 def read_sizing(path, cell):
-    """(ports, [Device], apart) from a sizing result, checked for what the layout needs. apart holds the
-    pairs of nets whose wires must not run side by side."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"sizing result {path} is missing; run the sizing step first")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LayoutError(f"sizing result {path} is not valid JSON: {error}") from None
-    if not isinstance(record, dict):
-        raise LayoutError(f"sizing result {path} is no JSON object")
-    for key in ("cell", "ports", "devices"):
-        if key not in record:
-            raise LayoutError(f"sizing result {path} has no {key}")
-    if record["cell"] != cell:
-        raise LayoutError(f"sizing result {path} is for cell {record['cell']}, not {cell}")
-    if not isinstance(record["ports"], list) or not all(isinstance(port, str) for port in record["ports"]):
-        raise LayoutError(f"sizing result {path}: ports must be a list of names")
-    if not isinstance(record["devices"], list) or not record["devices"]:
-        raise LayoutError(f"sizing result {path}: devices must be a list with at least one device")
-
-    devices = []
-    for index, entry in enumerate(record["devices"]):
-        label = entry.get("name", f"number {index + 1}") if isinstance(entry, dict) else f"number {index + 1}"
-        try:
-            kind = MODELS.get(entry["model"])
-            if kind is None:
-                raise LayoutError(f"sizing result {path}: device {label} has model {entry['model']}, "
-                                  f"which the layout does not know")
-            pins = {terminal: str(entry["pins"][terminal]) for terminal in TERMINALS[kind]}
-            device = Device(str(entry["name"]), kind, pins, float(entry["w_um"]), float(entry["l_um"]),
-                            int(entry["ng"]) if kind != "cmim" else 1)
-        except (KeyError, TypeError, ValueError) as error:
-            raise LayoutError(f"sizing result {path}: device {label} has a missing or garbled entry {error}") from None
-        if device.w_um <= 0 or device.l_um <= 0 or device.ng < 1:
-            raise LayoutError(f"sizing result {path}: device {label} has a size out of range")
-        if any(other.name == device.name for other in devices):
-            raise LayoutError(f"sizing result {path}: device name {device.name} appears twice")
-        devices.append(device)
-    return record["ports"], devices, read_apart(record.get("apart", []), path, devices)
-
-
-def read_apart(pairs, path, devices):
-    if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 and
-                                              all(isinstance(net, str) for net in pair) and pair[0] != pair[1]
-                                              for pair in pairs):
-        raise LayoutError(f"sizing result {path}: apart must be a list of pairs of two different net names, "
-                          f"not {json.dumps(pairs)}")
-    nets = {net for device in devices for net in device.pins.values()}
-    for pair in pairs:
-        for net in pair:
-            if net not in nets:
-                raise LayoutError(f"sizing result {path}: apart pair {pair} names net {net}, "
-                                  f"which no device of the cell connects to")
-    return [tuple(pair) for pair in pairs]
+    """(ports, [Device], apart) from a sizing result. apart holds the pairs of nets whose wires must not
+    run side by side."""
+    record = sizing.read(path, cell)
+    devices = [Device(entry["name"], MODELS[entry["model"]], dict(entry["pins"]), float(entry["w_um"]),
+                      float(entry["l_um"]), entry.get("ng", 1) if entry["model"] != "cap_cmim" else 1)
+               for entry in record["devices"]]
+    return record["ports"], devices, [tuple(pair) for pair in record.get("apart", [])]
 
 
 def length(value_nm):
@@ -725,11 +676,11 @@ class Floorplan:
                 design.pin(name=net, grid=routing_34, mn=[[first, trunk[net]], [last, trunk[net]]], netname=net)
 
 
-def generate(cell, sizing_path=None, gds_path=None, kit_name=KIT_NAME):
+def generate(cell, sizing_path=None, gds_path=None, kit_name=KIT_NAME, build=BUILD):
     """Writes build/gds/CELL.gds from build/sizing/CELL.json. Returns the GDS path and the bounding box in um."""
-    sizing_path = Path(sizing_path) if sizing_path else BUILD / "sizing" / f"{cell}.json"
-    gds_path = Path(gds_path) if gds_path else BUILD / "gds" / f"{cell}.gds"
+    sizing_path = Path(sizing_path) if sizing_path else Path(build) / "sizing" / f"{cell}.json"
+    gds_path = Path(gds_path) if gds_path else Path(build) / "gds" / f"{cell}.gds"
     ports, devices, apart = read_sizing(sizing_path, cell)
-    kit = load_kit(kit_name)
+    kit = load_kit(kit_name, build)
     design = Floorplan(kit, ports, devices, apart).draw(cell)
     return gds_path, write_gds(design, kit, gds_path, cell)

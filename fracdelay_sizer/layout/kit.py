@@ -6,12 +6,11 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .. import BUILD
 from .. import kit as package_kit
 
 KIT_NAME = package_kit.KIT
 PCELL_LIBRARY = "SG13_dev"
-PROJECT_ROOT = Path(__file__).resolve().parents[2]
-BUILD = PROJECT_ROOT / "build"
 
 
 class LayoutError(RuntimeError):
@@ -79,7 +78,7 @@ def kit_folder(name=KIT_NAME):
 _loaded = {}
 
 
-def load_kit(name=KIT_NAME):
+def load_kit(name=KIT_NAME, build=BUILD):
     """The kit, with its PCell library registered in this process. Checks PDK_ROOT on every call."""
     folder = kit_folder(name)
     if folder in _loaded:
@@ -90,7 +89,8 @@ def load_kit(name=KIT_NAME):
     # KLAYOUT selects the KLayout parameter set of the PCells. The kit is writable on our machines,
     # so compiled files go under build/ instead of beside its sources.
     os.environ["KLAYOUT"] = "1"
-    cache = BUILD / "pycache"
+    build = Path(build).resolve()
+    cache = build / "pycache"
     os.environ["PYTHONPYCACHEPREFIX"] = str(cache)
     sys.pycache_prefix = str(cache)
 
@@ -102,11 +102,11 @@ def load_kit(name=KIT_NAME):
     # The library preprocesses its sources into fixed file names in the temporary folder and deletes
     # them after import, so two processes loading it at once would trip over each other.
     # It also reads sys.stdin.encoding, which fails when the process has no standard input.
-    BUILD.mkdir(parents=True, exist_ok=True)
+    build.mkdir(parents=True, exist_ok=True)
     if sys.stdin is None:
         sys.stdin = open(os.devnull)
     saved = tempfile.tempdir
-    with tempfile.TemporaryDirectory(dir=BUILD) as private:
+    with tempfile.TemporaryDirectory(dir=build) as private:
         tempfile.tempdir = private
         try:
             import sg13g2_pycell_lib  # noqa: F401

@@ -6,13 +6,14 @@ import yaml
 
 RULES = yaml.safe_load((Path(__file__).parent / "sg13g2_rules.yaml").read_text())
 
-# Manufacturing grid
-GRID_UM = 0.005
-
 
 def nm(value_um):
     """A length in um as whole nm, the database unit of the generator."""
     return int(round(value_um * 1000))
+
+
+# Manufacturing grid
+GRID = nm(0.005)
 
 
 def rule(name):

@@ -7,10 +7,9 @@ from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import ParameterizedInstanceTemplate, UserDefinedTemplate
 
 from .kit import PCELL_LIBRARY
-from .rules import GRID_UM, nm, rule, snap_up
+from .rules import GRID, rule, snap_up
 
 LIBRARY = "fracdelay_sg13g2"
-GRID = nm(GRID_UM)
 
 contact = rule("Cnt_a")
 poly_over_contact = rule("Cnt_d")
