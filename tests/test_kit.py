@@ -78,6 +78,13 @@ def test_failed_measure_fails(tmp_path):
         ngspice.run(deck, tmp_path)
 
 
+def test_print_of_a_missing_vector_fails(tmp_path):
+    # ngspice only warns here and exits with 0
+    deck = "divider\nv1 a 0 1.2\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="nowhere is not available"):
+        ngspice.run(deck, tmp_path)
+
+
 def test_ngspice_without_kit_fails(no_pdk, tmp_path):
     with pytest.raises(kit.KitError, match="PDK_ROOT"):
         ngspice.run("empty\n.end\n", tmp_path)

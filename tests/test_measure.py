@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -168,3 +169,69 @@ def test_pedestal_of_a_ramp_that_never_reaches_b_fails():
     time, voltage = waveform(lambda t: np.minimum(SLOPE * t, 0.6))
     with pytest.raises(measure.MeasureError, match="never rises"):
         measure.pedestal(time, voltage, START, 100e-12, A, B)
+
+
+def knee(voltage_at_knee, time_constant):
+    """A straight ramp whose slope falls linearly in time from the knee on: s (1 - (t - t_k) / tau)."""
+    t_knee = voltage_at_knee / SLOPE
+
+    def shape(t):
+        past = np.clip(t - t_knee, 0, None)
+        return SLOPE * t - SLOPE * past ** 2 / (2 * time_constant)
+    return shape
+
+
+def test_compliance_against_hand_value():
+    # The slope is 5 % down 0.05 tau after the knee: 0.8 V + s (0.05 tau) - s (0.05 tau)^2 / (2 tau) = 0.8234 V.
+    # A 4 % or 10 % threshold would read 2.4 or 11.7 mV away.
+    tau = 200e-9
+    hand = 0.8 + SLOPE * 0.05 * tau - SLOPE * (0.05 * tau) ** 2 / (2 * tau)
+    result = figures(*waveform(knee(0.8, tau)))
+    assert result.compliance_v == pytest.approx(hand, abs=0.3e-3)
+
+
+def dips(time, first, second):
+    """A straight ramp from START whose slope falls by first for 10 ns from 0.75 V on and by second from
+    0.82 V on."""
+    elapsed = time - START
+    slope = np.where(elapsed >= 0, SLOPE, 0.0)
+    for level, drop in ((0.75, first), (0.82, second)):
+        slope[(elapsed >= level / SLOPE) & (elapsed < level / SLOPE + 10e-9)] *= 1 - drop
+    return np.minimum(np.concatenate([[0], np.cumsum(slope[:-1] * np.diff(time))]), CLAMP)
+
+
+@pytest.mark.parametrize("first, second, hand", [(0.1, 0.3, 0.75), (0.3, 0.1, 0.75 - 1.667e-9 * SLOPE)])
+def test_compliance_is_the_first_of_two_slope_drops_in_both_orders(first, second, hand):
+    # The 5 ns window sees a slope step as a linear fall over 5 ns, 5 % down 5 ns * 0.05 / drop after it begins.
+    time = np.arange(0, START + RAMP_TIME, 0.1e-9)
+    assert figures(time, dips(time, first, second)).compliance_v == pytest.approx(hand, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("late_ns, message", [(1, "reaches 0.693. V only 501.0 ns after START"),
+                                             (-1, "no points between B and the end of the ramp")])
+def test_b_either_side_of_start_falling(late_ns, message):
+    # B 1 ns inside passes the B check, and then fails for want of room to find compliance
+    slope = B / (RAMP_TIME + late_ns * 1e-9)
+    time = np.arange(0, START + RAMP_TIME + 10e-9, 0.1e-9)
+    voltage = slope * np.clip(time - START, 0, None)
+    with pytest.raises(measure.MeasureError, match=message):
+        figures(time, voltage)
+
+
+def test_first_rising_crossing_is_taken_in_both_orders():
+    time = np.linspace(0, 40e-9, 4001)
+    steep_then_shallow = np.interp(time, [0, 5e-9, 10e-9, 30e-9], [0, 1, 0, 1])
+    shallow_then_steep = np.interp(time, [0, 20e-9, 25e-9, 30e-9], [0, 1, 0, 1])
+    assert measure.rising_crossing(time, steep_then_shallow, 0.5, 0) == pytest.approx(2.5e-9, rel=1e-9)
+    assert measure.rising_crossing(time, shallow_then_steep, 0.5, 0) == pytest.approx(10e-9, rel=1e-9)
+    assert measure.rising_crossing(time, steep_then_shallow, 0.5, 6e-9) == pytest.approx(20e-9, rel=1e-9)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_waveform_with_a_value_that_is_not_a_number_fails():
+    time, (voltage,) = measure.read_waveform(CASES / "ramp_finite.raw", ["v(ramp)"])
+    assert list(voltage) == [1e-3, 3e-3, 5e-3, 7e-3]
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.read_waveform(CASES / "ramp_nan.raw", ["v(ramp)"])

@@ -13,15 +13,16 @@ RAMP_TIME = 500e-9
 CLAMP = 0.9
 
 
-def cycles(slopes=(1, 1, 1, 1), offsets=(0, 0, 0, 0), resets=(0, 0, 0, 0), step=0.1e-9):
-    """Four ramps from STARTS, each with its own slope factor, offset while it ramps and level in reset."""
+def cycles(slopes=(1, 1, 1, 1), offsets=(0, 0, 0, 0), resets=(0, 0, 0, 0), step=0.1e-9, high=RAMP_TIME):
+    """Four ramps from STARTS, each with its own slope factor, offset while it ramps and level in reset,
+    each ramping for high."""
     time = np.arange(0, STARTS[-1] + RAMP_TIME, step)
     voltage = np.zeros_like(time)
     for start, slope, offset, level in zip(STARTS, slopes, offsets, resets):
         elapsed = time - start
-        ramping = (elapsed >= 0) & (elapsed < RAMP_TIME)
+        ramping = (elapsed >= 0) & (elapsed < high)
         voltage[ramping] = np.minimum(SLOPE * slope * elapsed[ramping], CLAMP) + offset
-        before = (elapsed < 0) & (elapsed > -RAMP_TIME)
+        before = (elapsed < 0) & (elapsed > high - (STARTS[1] - STARTS[0]))
         voltage[before] = level
     return time, voltage
 
@@ -70,11 +71,39 @@ def test_first_cycle_that_never_reaches_b_fails():
         drift(time, np.minimum(voltage, 0.6))
 
 
-def test_waveform_that_ends_before_the_last_b_fails():
+@pytest.mark.parametrize("margin_ns, short", [(-1, True), (1, False)])
+def test_waveform_end_either_side_of_the_last_b(margin_ns, short):
+    # cycle 1 crosses B 289.0625 ns after START
     time, voltage = cycles()
-    keep = time < STARTS[-1] + 200e-9
-    with pytest.raises(measure.MeasureError, match="before B of the last cycle"):
-        drift(time[keep], voltage[keep])
+    keep = time <= STARTS[-1] + B / SLOPE + margin_ns * 1e-9
+    if short:
+        with pytest.raises(measure.MeasureError, match="before B of the last cycle"):
+            drift(time[keep], voltage[keep])
+    else:
+        assert drift(time[keep], voltage[keep]).drift_mv < 1e-9
+
+
+@pytest.mark.parametrize("late_ns, short", [(1, True), (-1, False)])
+def test_first_b_either_side_of_start_falling(late_ns, short):
+    # the waveform ramps on for 10 ns after START falls, where the measurement must stop looking
+    slope = B / SLOPE / (RAMP_TIME + late_ns * 1e-9)
+    time, voltage = cycles(slopes=(slope,) * 4, high=RAMP_TIME + 10e-9)
+    if short:
+        with pytest.raises(measure.MeasureError, match=r"first cycle reaches 0.693. V only 501.0 ns after START"):
+            drift(time, voltage)
+    else:
+        assert drift(time, voltage).drift_mv < 1e-9
+
+
+@pytest.mark.parametrize("late_ps, short", [(100, True), (-100, False)])
+def test_waveform_start_either_side_of_the_instant_before_start(late_ps, short):
+    time, voltage = cycles()
+    keep = time >= STARTS[0] - measure.BEFORE_START_S + late_ps * 1e-12
+    if short:
+        with pytest.raises(measure.MeasureError, match="after the instant before the first START"):
+            drift(time[keep], voltage[keep])
+    else:
+        assert drift(time[keep], voltage[keep]).drift_mv < 1e-9
 
 
 def test_one_cycle_is_refused():
