@@ -2,14 +2,18 @@
 
 import argparse
 import math
+import os
 import re
+import shutil
 import subprocess
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from fracdelay_sizer.ngspice import FAILURE, NUMBER, SimulationError
+
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
 
 # stage and ramp
 GM = 100e-6
@@ -26,42 +30,94 @@ RNOISE = 1e3
 
 
 def run_deck(deck: Path, workdir: Path) -> str:
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                            capture_output=True, text=True, check=True)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run([ngspice, "-b", str(deck.resolve())], cwd=workdir,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{deck.stem}.log").write_text(log)
+
+    # ngspice exits with 0 after most errors in .control, and a print of a missing vector is only a warning
+    failures = [line.strip() for line in log.splitlines() if FAILURE.match(line.strip())]
+    if result.returncode != 0 or failures:
+        reason = failures[0] if failures else f"exit code {result.returncode}"
+        raise SimulationError(f"ngspice failed on {deck.name}: {reason}")
     return result.stdout
 
 
-def stop_time(workdir: Path, center: float, amplitude: float, tag: str) -> float:
-    text = (HERE / "stage_tran.cir").read_text()
-    text = re.sub(r"^\.param tpulse=.*$",
-                  f".param tpulse={center:.6e} apulse={amplitude:.6e} wpulse={PULSE_WIDTH:.6e} edge=10p",
-                  text, count=1, flags=re.M)
-    text = text.replace("wrdata stage_tran.txt", f"wrdata {tag}.txt")
-    deck = workdir / f"{tag}.cir"
-    deck.write_text(text)
-    run_deck(deck, workdir)
-
-    data = np.loadtxt(workdir / f"{tag}.txt")
+def read_waveform(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError(f"ngspice wrote no waveform {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"garbled waveform {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise SimulationError(f"waveform {path} has {data.shape[0]} rows of {data.shape[1]} columns, "
+                              "not two or more rows of time and v(out)")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform {path} holds non-finite values")
     time, vout = data[:, 0], data[:, 1]
-    index = int(np.argmax(vout >= THRESHOLD))
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError(f"time in waveform {path} does not always increase")
+    return time, vout
+
+
+def first_crossing(time: np.ndarray, vout: np.ndarray) -> float:
+    if vout[0] >= THRESHOLD:
+        raise SimulationError(f"v(out) starts at {vout[0]:.4g} V, at or above {THRESHOLD} V, "
+                              "so it has no rising crossing")
+    above = np.flatnonzero(vout >= THRESHOLD)
+    if above.size == 0:
+        raise SimulationError(f"v(out) never reaches {THRESHOLD} V (largest {vout.max():.4g} V)")
+    index = above[0]
     fraction = (THRESHOLD - vout[index - 1]) / (vout[index] - vout[index - 1])
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
+def stop_time(workdir: Path, center: float, amplitude: float, tag: str) -> float:
+    text = (HERE / "stage_tran.cir").read_text()
+    text, count = re.subn(r"^\.param tpulse=.*$",
+                          f".param tpulse={center:.6e} apulse={amplitude:.6e} wpulse={PULSE_WIDTH:.6e} edge=10p",
+                          text, count=1, flags=re.M)
+    if count != 1 or "wrdata stage_tran.txt" not in text:
+        raise SimulationError("stage_tran.cir has no .param tpulse line or no wrdata stage_tran.txt")
+    text = text.replace("wrdata stage_tran.txt", f"wrdata {tag}.txt")
+    deck = workdir / f"{tag}.cir"
+    deck.write_text(text)
+
+    # a waveform left by an earlier run must not stand in for this one
+    waveform = workdir / f"{tag}.txt"
+    waveform.unlink(missing_ok=True)
+    run_deck(deck, workdir)
+    return first_crossing(*read_waveform(waveform))
+
+
+def printed_figure(output: str, name: str, pattern: str) -> float:
+    match = re.search(rf"^\s*{pattern}\s*=\s*({NUMBER})\s*$", output, flags=re.M)
+    if match is None:
+        raise SimulationError(f"no {name} figure in the ngspice output")
+    value = float(match[1])
+    if not math.isfinite(value) or value <= 0:
+        raise SimulationError(f"{name} = {value} is not a positive figure")
+    return value
+
+
 def noise_bandwidth(workdir: Path) -> tuple[float, float, float]:
     output = run_deck(HERE / "stage_noise.cir", workdir)
-    onoise = float(re.search(r"onoise_total\s*=\s*(\S+)", output).group(1))
-    gain = float(re.search(r"mag\(v\(out\)\)\s*=\s*(\S+)", output).group(1))
+    onoise = printed_figure(output, "onoise_total", r"onoise_total")
+    gain = printed_figure(output, "gain", r"mag\(v\(out\)\)")
     density = 4 * BOLTZMANN * TEMPERATURE * RNOISE
     return (onoise / gain) ** 2 / density, onoise, gain
 
 
 def main() -> None:
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workdir", type=Path)
+    parser.add_argument("--workdir", type=Path, default=ROOT / "build" / "runs" / "comparator-noise-weighting")
     parser.add_argument("--points", type=int, default=33)
     args = parser.parse_args()
-    workdir = args.workdir or Path(tempfile.mkdtemp(prefix="comparator-noise-weighting-"))
+    workdir = args.workdir
     workdir.mkdir(parents=True, exist_ok=True)
     print(f"run folder {workdir}")
 
