@@ -15,7 +15,7 @@ The converter has two benches so far, both on the extracted vtc_ramp. The ramp b
 | reset | sf_hot | 17.80 | 0.31 |
 | reset | fs_cold | 15.10 | 0.35 |
 
-The ten runs take 123 s of ngspice on one core, or 2.1 core-minutes, of which the reset bench is 87 s. The ramp bench takes about twice as long as on the first cut of vtc_ramp (3.2 to 4.4 s), because the repaired cell has more devices and the extracted netlist more wiring. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0). The decks and the script are those of commit 2e2bde1.
+The ten runs take 123 s of ngspice on one core, or 2.1 core-minutes, of which the reset bench is 87 s. The ramp bench takes about twice as long as on the first cut of vtc_ramp (3.2 to 4.4 s, printed by the script as committed at 8ab8a43 on the decks of `signoff run signoff/vtc.toml` at commit ffd6c8d), because the repaired cell has more devices and the extracted netlist more wiring. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py`, which reruns the decks of the last `signoff run signoff/vtc.toml` one at a time pinned to one core (taskset -c 0). The decks and the script are those of commit 2e2bde1.
 
 ## Whole runs
 
@@ -25,4 +25,4 @@ The ten runs take 123 s of ngspice on one core, or 2.1 core-minutes, of which th
 | `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 84.6 s (151 s of CPU) | spec 83, drc 20, pex 7, lvs 1 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 147.8 s | install and tests, build, sign-off |
 
-Checks run side by side, so their times add up to more than the wall time. All three runs were made at commit 2e2bde1 on this machine with nothing else running, and the clean clone had a read-only copy of shared/ beside it, so its lock check ran. The budget of the architecture allows 20 minutes for `signoff run vtc` on 8 cores and 100 minutes for the whole of CI on two.
+Checks run side by side, so their times add up to more than the wall time. All three runs were made at commit 2e2bde1 on this machine with nothing else running, and the clean clone had a read-only copy of shared/ beside it, so its lock check ran. The budgets of fracdelay-sizer architecture (section Budgets) allow 20 minutes for `signoff run vtc` on 8 cores, and CI must finish within 60 minutes, also on two cores.

@@ -1,6 +1,6 @@
 # Ramp drift over many cycles
 
-The reset bench compares four cycles with a first cycle that follows a settled 5 us reset. The bias filter holds what a cycle leaves on vbf for 8 to 58 us (design review, R13), so four cycles can't show where the ramp settles. These runs take the same deck, benches/vtc/reset.sp, for 300 cycles at tt and ss_cold on the schematic, before and after the repair of vtc_ramp, and print the difference from cycle 1 of v(ramp) at START minus 1 ns and at the instants at which cycle 1 crosses A, mid-span and B. The figure is the one of the ramp_drift row, taken over every cycle.
+The reset bench compares four cycles with a first cycle that follows a settled 5 us reset. In the first cut the bias filter held what a cycle left on vbf with a time constant of about 8 us at tt and 58 us at ss_cold (Design review of the plan, R13), so four cycles can't show where the ramp settles. These runs take the same deck, benches/vtc/reset.sp, for 300 cycles at tt and ss_cold on the schematic, before and after the repair of vtc_ramp, and print the difference from cycle 1 of v(ramp) at START minus 1 ns and at the instants at which cycle 1 crosses A, mid-span and B. The figure is the one of the ramp_drift row, taken over every cycle.
 
 Each run was made with
 
@@ -22,7 +22,7 @@ from the repository's root, in ngspice 45 with one thread and `.options reltol=1
 
 Before the repair the ramp at B falls by 2.6 mV at tt within about 40 cycles, and at ss_cold it is 5.5 mV off after 300 cycles and still moving. The difference grows with the time into the ramp (at tt, cycle 300: -0.004 mV at START minus 1 ns, -0.361 mV at A, -1.479 mV at mid-span), so it is the slope that changes, through M4's gate. After the repair no instant of any cycle lies more than 0.063 mV from cycle 1, against the row's 0.5 mV.
 
-The old circuit's figures depend on the simulator's tolerance, because the source spends the end of every ramp in compliance, where m4 changes region. At tt the steady difference is 2.6 mV at reltol=1e-4 and 3.2 mV at 1e-5, and at ss_cold the default reltol of 1e-3 gives +4.9 mV where 1e-4 gives -5.5 mV. The design review's figures at ss_cold (+0.23 mV in cycle 4 and +4.9 mV in steady state) match the run at the default. Either way the old circuit lies ten times over the limit. The repaired circuit's figures agree between 1e-4 and 1e-5 to within 0.013 mV, which is the scale of the numerical scatter (at tt, cycle 125 reads +0.009 mV between cycles of +0.004 mV).
+The old circuit's figures depend on the simulator's tolerance, because the source spends the end of every ramp in compliance, where m4 changes region. At tt the steady difference is 2.6 mV at reltol=1e-4 and 3.2 mV at 1e-5, and at ss_cold the default reltol of 1e-3 gives +4.9 mV where 1e-4 gives -5.5 mV. Design review of the plan, R13, gives +4.9 mV in steady state at ss_cold, which matches the run at the default. Either way the old circuit lies ten times over the limit. The repaired circuit's figures agree between 1e-4 and 1e-5 to within 0.013 mV, which is the scale of the numerical scatter (at tt, cycle 125 reads +0.009 mV between cycles of +0.004 mV).
 
 ## On the extracted netlist
 

@@ -1,6 +1,6 @@
 # START's coupling to the ramp and to vbf
 
-In the first layout of vtc_ramp the ramp's Metal4 trunk lay on the track next to START for 48.7 um and next to START_B for 31.1 um (design review, R14). The layout now keeps START and START_B off every track next to a signal net, so they have neighbours only in each other and the supplies. The table gives the wiring capacitance from the extracted netlist, summed over every capacitor between the two nets, and the ramp's pedestal at the release of reset at tt.
+In the first layout of vtc_ramp the ramp's Metal4 trunk lay on the track next to START for 48.7 um and next to START_B for 31.1 um (Design review of the plan, R14). The layout now keeps START and START_B off every track next to a signal net, so they have neighbours only in each other and the supplies. The table gives the wiring capacitance from the extracted netlist, summed over every capacitor between the two nets, and the ramp's pedestal at the release of reset at tt.
 
 The pedestal is measured on the ramp bench's third cycle. The straight line through the ramp's crossings of A and B is taken back to the middle of START's rising edge, and v(ramp) 1 ns before START is subtracted. This is the offset that a conversion sees, and it includes the reset switch's own charge and the first nanoseconds of the current source.
 
