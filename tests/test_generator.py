@@ -1,0 +1,308 @@
+"""Limits and placements of the layout generator."""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+from laygo2.object.database import Design
+
+from fracdelay_sizer.layout import LayoutError, generator, load_kit
+from fracdelay_sizer.layout.gds import write_gds
+from fracdelay_sizer.layout.generator import (MIN_FINGER, Access, Capacitor, Device, Floorplan, Row, Slab, Transistor,
+                                              check_ties)
+from fracdelay_sizer.layout.rules import rule
+from fracdelay_sizer.layout.technology import LIBRARY, TRACK, VIA_PAD_LENGTH, load_grids, load_templates
+
+CASES = Path(__file__).parent / "cases"
+METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIA_STACK = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+HALF_WIRE = rule("Mn_a") // 2
+
+
+def bare_floorplan(**values):
+    # Floorplan without the kit, for the methods that only read these fields
+    floorplan = object.__new__(Floorplan)
+    floorplan.apart, floorplan.substrate, floorplan.well = set(), "vss", "vdd"
+    for name, value in values.items():
+        setattr(floorplan, name, value)
+    return floorplan
+
+
+# Generated cells
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+def generated(kit, name, folder):
+    floorplan = Floorplan(kit, *generator.read_sizing(CASES / f"{name}.json", name))
+    design = floorplan.draw(name)
+    path = folder / f"{name}.gds"
+    write_gds(design, kit, path, name)
+    layout = db.Layout()
+    layout.read(str(path))
+    return SimpleNamespace(name=name, floorplan=floorplan, design=design, layout=layout, top=layout.top_cell())
+
+
+@pytest.fixture(scope="module")
+def cells(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cells")
+    return {name: generated(kit, name, folder) for name in ("inverter", "pair")}
+
+
+@pytest.fixture(params=["inverter", "pair"])
+def cell(request, cells):
+    return cells[request.param]
+
+
+def shapes(cell, layer, flat=True):
+    index = cell.layout.layer(*cell.floorplan.kit.layers[f"{layer}.drawing"])
+    return db.Region(cell.top.begin_shapes_rec(index) if flat else cell.top.shapes(index))
+
+
+def metal1_of_nets(cell):
+    """{port: its Metal1}, nets named by their Metal4 labels."""
+    layers = cell.floorplan.kit.layers
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
+    metals = [extractor.make_layer(cell.layout.layer(*layers[f"{name}.drawing"])) for name in METAL_STACK]
+    vias = [extractor.make_layer(cell.layout.layer(*layers[f"{name}.drawing"])) for name in VIA_STACK]
+    labels = extractor.make_text_layer(cell.layout.layer(*layers["Metal4.text"]))
+    for metal in metals:
+        extractor.connect(metal)
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        extractor.connect(lower, via)
+        extractor.connect(via, upper)
+    extractor.connect(metals[3], labels)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    return {port: extractor.shapes_of_net(circuit.net_by_name(port), metals[0], True)
+            for port in cell.floorplan.ports}
+
+
+def strips_of(cell, unit):
+    """The Metal1 strips of one transistor's PCell as placed, from the left."""
+    x, y = (int(value) for value in cell.design.instances[unit.device.name].xy)
+    index = cell.layout.layer(*cell.floorplan.kit.layers["Metal1.drawing"])
+    for instance in cell.top.each_inst():
+        pcell = cell.layout.cell(instance.cell_index)
+        if instance.trans.disp == db.Vector(x, y) and pcell.name.startswith(unit.device.kind):
+            found = db.Region(pcell.begin_shapes_rec(index)).transformed(instance.trans)
+            return sorted(found.merged().each(), key=lambda strip: strip.bbox().left)
+    raise AssertionError(f"no PCell of {unit.device.name} in the GDS")
+
+
+# Latch-up reach
+
+def slab(in_well, tap, bottom, top):
+    anchor = bottom // TRACK
+    return Slab("p" if in_well else "n", in_well, tap, None,
+                {"Activ": (0, bottom - anchor * TRACK, 4000, top - anchor * TRACK)}, anchor)
+
+
+REACHES = [(True, rule("LU_a")), (False, rule("LU_b"))]
+
+
+@pytest.mark.parametrize("in_well, reach", REACHES)
+@pytest.mark.parametrize("margin, holds", [(-5, True), (5, False)])
+def test_row_within_reach_of_a_tap_above(in_well, reach, margin, holds):
+    placed = [slab(in_well, False, 0, 1000), slab(in_well, True, reach + margin, reach + margin + 600)]
+    if holds:
+        check_ties(placed)
+    else:
+        with pytest.raises(LayoutError, match="from its tap strip"):
+            check_ties(placed)
+
+
+@pytest.mark.parametrize("in_well, reach", REACHES)
+@pytest.mark.parametrize("margin, holds", [(-5, True), (5, False)])
+def test_row_within_reach_of_a_tap_below(in_well, reach, margin, holds):
+    placed = [slab(in_well, True, 1000 - reach - margin - 600, 1000 - reach - margin), slab(in_well, False, 0, 1000)]
+    if holds:
+        check_ties(placed)
+    else:
+        with pytest.raises(LayoutError, match="from its tap strip"):
+            check_ties(placed)
+
+
+@pytest.mark.parametrize("in_well, reach", REACHES)
+@pytest.mark.parametrize("near_first", [True, False])
+def test_nearest_tap_counts(in_well, reach, near_first):
+    row = slab(in_well, False, 0, 1000)
+    near = slab(in_well, True, 1000 - reach + 5 - 600, 1000 - reach + 5)
+    far = slab(in_well, True, reach + 5, reach + 605)
+    check_ties([row, near, far] if near_first else [row, far, near])
+
+
+@pytest.mark.parametrize("in_well", [True, False])
+def test_tap_of_the_other_well_does_not_tie(in_well):
+    with pytest.raises(LayoutError, match="from its tap strip"):
+        check_ties([slab(in_well, False, 0, 1000), slab(not in_well, True, 1500, 2100)])
+
+
+# Kept-apart wires
+
+APART = {frozenset(("a", "b"))}
+
+
+@pytest.mark.parametrize("wires", [
+    [("a", 3, 0, 10), ("b", 4, 5, 20)],
+    [("b", 4, 5, 20), ("a", 3, 0, 10)],
+    [("a", 4, 0, 10), ("b", 3, 10, 20)],
+    [("a", 3, 10, 20), ("b", 4, 0, 10)],
+], ids=["overlap", "overlap swapped", "touching", "touching swapped"])
+def test_apart_wires_side_by_side_are_refused(wires):
+    with pytest.raises(LayoutError, match="nets (a and b|b and a) are to be kept apart, but their Metal3 wires"):
+        bare_floorplan(apart=APART).check_apart("Metal3", wires)
+
+
+@pytest.mark.parametrize("wires", [
+    [("a", 3, 0, 10), ("b", 4, 11, 20)],
+    [("a", 3, 11, 20), ("b", 4, 0, 10)],
+    [("a", 3, 0, 10), ("b", 5, 0, 10)],
+    [("a", 3, 0, 10), ("c", 4, 0, 10)],
+], ids=["short", "short swapped", "two lines", "not apart"])
+def test_apart_wires_with_room_pass(wires):
+    bare_floorplan(apart=APART).check_apart("Metal3", wires)
+
+
+# Smallest finger
+
+def finger(kit, width_um):
+    device = Device("m1", "nmos", {"d": "a", "g": "b", "s": "c", "b": "c"}, width_um, 0.13)
+    return Transistor(device, load_templates(kit))
+
+
+def test_finger_at_the_limit_is_taken(kit):
+    assert finger(kit, MIN_FINGER / 1000).finger == MIN_FINGER
+
+
+@pytest.mark.parametrize("width_um, fingers", [(0.295, 1), (0.595, 2)])
+def test_finger_under_the_limit_is_refused(kit, width_um, fingers):
+    device = Device("m1", "nmos", {"d": "a", "g": "b", "s": "c", "b": "c"}, width_um, 0.13, fingers)
+    with pytest.raises(LayoutError, match="narrower than 300 nm"):
+        Transistor(device, load_templates(kit))
+
+
+# Track search
+
+def test_track_search_stops_at_its_trial_count(monkeypatch):
+    # p holds track 1 on rows 10 to 15, clear of a on rows 0 to 5. a tries track 0 first, and c and d, which
+    # span both, send it back to track 1 in six trials.
+    def accesses():
+        return [Access("p", 1, 1, 10), Access("a", 0, 2, 0), Access("c", 0, 2, 0), Access("d", 0, 2, 0)]
+    trunk = {"p": 15, "a": 5, "c": 15, "d": 15}
+
+    monkeypatch.setattr(generator, "TRACK_TRIALS", 6)
+    placed = accesses()
+    bare_floorplan().assign_tracks(placed, trunk)
+    assert [access.track for access in placed] == [1, 1, 0, 2]
+
+    monkeypatch.setattr(generator, "TRACK_TRIALS", 5)
+    with pytest.raises(LayoutError, match="no free Metal3 track"):
+        bare_floorplan().assign_tracks(accesses(), trunk)
+
+
+# Shielding trunks
+
+def covered(trunk, spans):
+    spans = {net: list(span) for net, span in spans.items()}
+    bare_floorplan(apart=APART).cover(trunk, spans)
+    return spans
+
+
+def test_trunk_between_apart_nets_is_stretched():
+    spans = covered({"a": 10, "x": 11, "b": 12}, {"a": [0, 20], "b": [5, 30], "x": [25, 28]})
+    assert spans["x"] == [5, 28]
+
+
+@pytest.mark.parametrize("gap, stretched", [(0, True), (1, False)])
+def test_trunk_stretched_only_where_both_run(gap, stretched):
+    spans = covered({"a": 10, "x": 11, "b": 12}, {"a": [0, 20], "b": [20 + gap, 30], "x": [25, 28]})
+    assert (spans["x"] == [20, 28]) == stretched
+
+
+@pytest.mark.parametrize("supply_row", [11, 12])
+def test_supply_shields_first(supply_row):
+    trunk = {"a": 10, "x": 23 - supply_row, "vss": supply_row, "b": 13}
+    spans = covered(trunk, {"a": [0, 20], "b": [0, 20], "x": [30, 32], "vss": [30, 32]})
+    assert spans["vss"] == [0, 32] and spans["x"] == [30, 32]
+
+
+@pytest.mark.parametrize("lower", ["x", "y"])
+def test_lower_trunk_shields_among_signals(lower):
+    upper = "y" if lower == "x" else "x"
+    trunk = {"a": 10, upper: 12, lower: 11, "b": 13}
+    spans = covered(trunk, {"a": [0, 20], "b": [0, 20], "x": [30, 32], "y": [30, 32]})
+    assert spans[lower] == [0, 32] and spans[upper] == [30, 32]
+
+
+# Rows
+
+def units(*tracks):
+    return [SimpleNamespace(tracks=count) for count in tracks]
+
+
+def test_row_counts_one_free_track_between_units():
+    assert Row(units(4, 5, 3)).tracks() == 14
+
+
+@pytest.mark.parametrize("widths", [(4, 5), (5, 4)])
+@pytest.mark.parametrize("cell_tracks, rows", [(12, 1), (11, 2)])
+def test_units_that_fill_a_row_share_it(widths, cell_tracks, rows):
+    assert len(bare_floorplan(tracks=cell_tracks).pack(units(*widths))) == rows
+
+
+# Generated geometry
+
+def test_gate_poly_is_one_rectangle_around_the_contacts(cell):
+    # The PCells draw the gates, the generator the contact pads and the strap over them.
+    poly = shapes(cell, "GatPoly", flat=False).merged()
+    contacts = shapes(cell, "Cont", flat=False)
+    assert poly.count() == len(cell.floorplan.nmos + cell.floorplan.pmos)
+    assert all(shape.is_box() for shape in poly.each())
+    assert (contacts.sized(rule("Cnt_d")) - poly).is_empty()
+
+
+def test_every_strip_is_on_its_source_or_drain_net(cell):
+    nets = metal1_of_nets(cell)
+    for unit in cell.floorplan.nmos + cell.floorplan.pmos:
+        strips = strips_of(cell, unit)
+        found = [[net for net, metal in nets.items() if metal.interacting(db.Region(strip)).count()]
+                 for strip in strips]
+        pins = unit.device.pins
+        first, second = (pins["s"], pins["d"]) if found[0] == [pins["s"]] else (pins["d"], pins["s"])
+        assert found == [[second if index % 2 else first] for index in range(unit.device.ng + 1)], unit.device.name
+
+
+def test_metal2_wires_end_half_a_pad_past_their_tracks(cell):
+    half_pad = VIA_PAD_LENGTH // 2
+    wires = list(shapes(cell, "Metal2").merged().each())
+    assert wires
+    for wire in wires:
+        box = wire.bbox()
+        assert wire.is_box() and (box.bottom + HALF_WIRE) % TRACK == 0, box
+        assert (box.left + half_pad) % TRACK == 0 and (box.right - half_pad) % TRACK == 0, box
+
+
+def test_capacitor_plate_starts_where_placed(kit):
+    templates = load_templates(kit)
+    capacitor = Capacitor(Device("c1", "cmim", {"plus": "a", "minus": "b"}, 5.0, 5.0), templates)
+    capacitor.place(Design(name="plate", libname=LIBRARY), load_grids(templates), 1200, 2400)
+    assert capacitor.plate("minus")[:2] == (1200, 2400)
+
+
+def test_first_bottom_plate_lines_up_with_the_taps(cell):
+    plates, taps = shapes(cell, "Metal5").bbox(), shapes(cell, "Activ").bbox()
+    assert plates.left == taps.left
+
+
+def test_shield_stays_within_the_plates_height(cells):
+    pair = cells["pair"]
+    left, right = pair.floorplan.caps
+    _, bottom, _, top = left.plate("minus")
+    gap = db.Region(db.Box(left.plate("plus")[2], bottom - 10 * TRACK, right.plate("plus")[0], top + 10 * TRACK))
+    for layer in ("Metal5", "TopVia1", "TopMetal1"):
+        found = (shapes(pair, layer) & gap).bbox()
+        assert not found.empty() and bottom <= found.bottom and found.top <= top, layer
