@@ -37,13 +37,14 @@ def copy_tree(folder):
 
 
 def run_tests(folder):
-    """pytest's exit code and summary line, on the package in folder."""
+    """pytest's exit code and the test that failed first or the summary line, on the package in folder."""
     check = f"import fracdelay_sizer; assert fracdelay_sizer.__file__.startswith({str(folder)!r})"
     subprocess.run([sys.executable, "-c", check], cwd=folder, check=True)
     result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider"], cwd=folder,
                             capture_output=True, text=True)
     lines = result.stdout.strip().splitlines()
-    return result.returncode, lines[-1] if lines else result.stderr.strip()[-200:]
+    failed = [line.split()[1] for line in lines if line.startswith("FAILED ")]
+    return result.returncode, failed[0] if failed else lines[-1] if lines else result.stderr.strip()[-200:]
 
 
 def main():
