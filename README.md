@@ -29,7 +29,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ## Flow
 
-Each step reads the files of the step before it and writes its own under build/.
+Each step reads the files of the step before it and writes its own under build/. The make targets call the package's command line, `python -m fracdelay_sizer --build build STEP`, whose steps are size, netlists, layout and bless.
 
 | Step | Command | Writes |
 |---|---|---|
@@ -45,10 +45,10 @@ The netlists under cells/ and the sizing table in docs/ are copied from build/ b
 | Folder | Contents |
 |---|---|
 | fracdelay_sizer/ | the package: the paper's numbers, kit access, the ngspice runner, sizing, netlists, layout and measurements |
-| sizing/ | primary inputs and design choices of each block |
+| sizing/ | primary inputs and design choices of each block, and the nets that the layout keeps apart |
 | cells/ | committed netlists, one folder per cell |
 | benches/ | ngspice decks, one folder per block |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | pytest tests; tests/cases holds our own inputs, tests/fixtures files from elsewhere, tests/faults fault patches |
-| runs/ | short reports of runs and studies |
+| tests/ | pytest tests, with the inputs that we wrote for them in tests/cases |
+| runs/ | short reports of runs and studies, and the scripts that made them |
 | docs/ | design notes and the review table |
