@@ -4,5 +4,5 @@ from pathlib import Path
 
 __version__ = "0.1.0"
 
-# Every step writes under this folder, relative to the project's root, where make and CI run
+# Build root, relative to the project's root
 BUILD = Path("build")

@@ -84,7 +84,7 @@ def ramp_figures(time, voltage, start, low, high, ramp_time):
     inl = 100 * np.max(np.abs(deviation)) / (high - low)
     slope = (high - low) / (t_high - t_low)
 
-    # compliance is where the local slope has fallen 5 % below the A-to-B slope
+    # Compliance point
     end = min(start + ramp_time, time[-1]) - SLOPE_WINDOW_S / 2
     later = time[(time >= t_high) & (time <= end)]
     if later.size < 2:

@@ -10,8 +10,7 @@ import numpy as np
 from . import kit, ngspice, paper
 
 BOLTZMANN = 1.380649e-23
-# Widths and lengths step in 10 nm, twice the manufacturing grid, so that a small change in a device's
-# current density moves no netlist.
+# Sizing grid, coarse enough that a small change in a current density moves no netlist
 SIZING_GRID_UM = 0.01
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
@@ -44,7 +43,7 @@ def mim_side_um(capacitance):
 
 
 def probe_deck(device, length_um, vds, corner):
-    # source and bulk at ground; a pMOS is driven with negative gate and drain voltages
+    # pMOS driven with negative gate and drain voltages
     sign = -1 if device.endswith("pmos") else 1
     return "\n".join([
         f"first-cut probe {device} l={length_um}u", *kit.model_lines(corner), f".temp {corner.temp}",

@@ -34,8 +34,7 @@ nbulay_width = rule("NBL_a")
 well_tie_reach = rule("LU_a")
 substrate_tie_reach = rule("LU_b")
 
-# From the gate track down to the top of Activ, the gate bar keeps its Metal1 space to the strips
-# and the gate contact its distance to Activ.
+# Gate track to the top of Activ
 GATE_BAR_HEIGHT = VIA1_M1_PAD[1]
 GATE_GAP = snap_up(max(GATE_BAR_HEIGHT // 2 + metal1_space, contact // 2 + poly_contact_to_activ), 4 * GRID)
 GATE_BAR_WIDTH = snap_up(math.ceil(metal1_area / GATE_BAR_HEIGHT), 2 * GRID)
@@ -43,15 +42,15 @@ GATE_BAR_WIDTH = snap_up(math.ceil(metal1_area / GATE_BAR_HEIGHT), 2 * GRID)
 MIN_FINGER = nm(0.3)
 TAP_OVERHANG = nm(0.3)
 TAP_VIA_STEP = 4
-# Plus and minus stacks of a capacitor at least twice this many tracks apart, for their 0.7 um pads
+# Half the tracks between a capacitor's plus and minus stacks
 STACK_SEPARATION = 2
-# Tracks between the ends of two wires on one track, and the shortest wire that holds Mn_d
+# Gap between wire ends and shortest wire, in tracks
 END_GAP_TRACKS = math.ceil((VIA_PAD_LENGTH + metal_space) / TRACK)
 MIN_WIRE_TRACKS = math.ceil((metal_area / metal_width - VIA_PAD_LENGTH) / TRACK)
 # Sidewall coupling falls off slowly with spacing, so the vertical wires of nets kept apart are put
 # this far from each other wherever their ranges allow.
 APART_TRACKS = math.ceil(nm(3.0) / TRACK)
-# Track choices tried before the vertical wires are given up
+# Track search limit
 TRACK_TRIALS = 20000
 
 
