@@ -13,10 +13,9 @@ from fracdelay_sizer.layout.generator import (MIN_FINGER, Access, Capacitor, Dev
                                               check_ties)
 from fracdelay_sizer.layout.rules import rule
 from fracdelay_sizer.layout.technology import LIBRARY, TRACK, VIA_PAD_LENGTH, load_grids, load_templates
+from layout_nets import read_nets
 
 CASES = Path(__file__).parent / "cases"
-METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA_STACK = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 HALF_WIRE = rule("Mn_a") // 2
 
 
@@ -43,7 +42,8 @@ def generated(kit, name, folder):
     write_gds(design, kit, path, name)
     layout = db.Layout()
     layout.read(str(path))
-    return SimpleNamespace(name=name, floorplan=floorplan, design=design, layout=layout, top=layout.top_cell())
+    return SimpleNamespace(name=name, path=path, floorplan=floorplan, design=design, layout=layout,
+                           top=layout.top_cell())
 
 
 @pytest.fixture(scope="module")
@@ -64,21 +64,7 @@ def shapes(cell, layer, flat=True):
 
 def metal1_of_nets(cell):
     """{port: its Metal1}, nets named by their Metal4 labels."""
-    layers = cell.floorplan.kit.layers
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
-    metals = [extractor.make_layer(cell.layout.layer(*layers[f"{name}.drawing"])) for name in METAL_STACK]
-    vias = [extractor.make_layer(cell.layout.layer(*layers[f"{name}.drawing"])) for name in VIA_STACK]
-    labels = extractor.make_text_layer(cell.layout.layer(*layers["Metal4.text"]))
-    for metal in metals:
-        extractor.connect(metal)
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        extractor.connect(lower, via)
-        extractor.connect(via, upper)
-    extractor.connect(metals[3], labels)
-    extractor.extract_netlist()
-    circuit = extractor.netlist().circuit_by_name(cell.name)
-    return {port: extractor.shapes_of_net(circuit.net_by_name(port), metals[0], True)
-            for port in cell.floorplan.ports}
+    return {port: layers[0] for port, layers in read_nets(cell.path, cell.floorplan.ports).items()}
 
 
 def strips_of(cell, unit):
@@ -106,24 +92,18 @@ REACHES = [(True, rule("LU_a")), (False, rule("LU_b"))]
 
 @pytest.mark.parametrize("in_well, reach", REACHES)
 @pytest.mark.parametrize("margin, holds", [(-5, True), (5, False)])
-def test_row_within_reach_of_a_tap_above(in_well, reach, margin, holds):
-    placed = [slab(in_well, False, 0, 1000), slab(in_well, True, reach + margin, reach + margin + 600)]
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_row_within_reach_of_a_tap(in_well, reach, margin, holds, side):
+    row = slab(in_well, False, 0, 1000)
+    if side == "above":
+        tap = slab(in_well, True, reach + margin, reach + margin + 600)
+    else:
+        tap = slab(in_well, True, 1000 - reach - margin - 600, 1000 - reach - margin)
     if holds:
-        check_ties(placed)
+        check_ties([row, tap])
     else:
         with pytest.raises(LayoutError, match="from its tap strip"):
-            check_ties(placed)
-
-
-@pytest.mark.parametrize("in_well, reach", REACHES)
-@pytest.mark.parametrize("margin, holds", [(-5, True), (5, False)])
-def test_row_within_reach_of_a_tap_below(in_well, reach, margin, holds):
-    placed = [slab(in_well, True, 1000 - reach - margin - 600, 1000 - reach - margin), slab(in_well, False, 0, 1000)]
-    if holds:
-        check_ties(placed)
-    else:
-        with pytest.raises(LayoutError, match="from its tap strip"):
-            check_ties(placed)
+            check_ties([row, tap])
 
 
 @pytest.mark.parametrize("in_well, reach", REACHES)
