@@ -10,10 +10,10 @@ The findings R1 to R12 come from Design review of the plan, and R13 to R17 from 
 | R2, headroom prediction and measurement differed | compare 2I/gm of M3 and M4 from the tool with 2 ids/gm in ngspice at mid-span | not built yet. The first-cut sizing records its 2I/gm estimate (step "saturation voltages" in build/sizing/vtc_ramp.json), and the prediction check comes with the table-based sizing |
 | R3, comparator input range constrained at one end | window checked at both ends at every corner | not built yet, the comparator is not designed |
 | R4, START to B did not fit the coarse counter | A at s times 5 Tclk, B = A + 600 mV | tests/test_paper.py (A = 93.75 mV, B = 693.75 mV, 9 bits, and 8 bits with a fine LSB 1 % longer), and the ramp bench prints the A-to-B time at every corner |
-| R5, the slope follows the MIM corner | print the A-to-B time per corner, calibrate in the next release | the ramp bench's A-to-B time at the five corners, 225 to 275 ns after extraction (the ramp generator's design note, Results, docs/vtc-ramp.md). The trim stays on the pending list as next:slope_calibration |
+| R5, the slope follows the MIM corner | print the A-to-B time per corner, calibrate in the next release | the ramp bench's A-to-B time at the five corners, 224.2 to 274.7 ns after extraction (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results, docs/vtc-ramp.md). The trim stays on the pending list as next:slope_calibration |
 | R6, the comparator's decision disturbed the ramp | INL bench with vin at vdd, transfer INL in the delay bench | not built yet. Until the comparator exists the ramp bench loads the ramp with a capacitor for its input |
 | R7, compliance on every cycle was invisible | INL on cycle 3, settling of cycles 2 to 4 against cycle 1 | INL on cycle 3 is built (benches/vtc/ramp.sp and measure.ramp, whose tests in tests/test_measure.py read the third cycle of a written ramp). The reset bench (benches/vtc/reset.sp) compares cycles 2 to 4 with a settled cycle 1 for the ramp alone, in our row ramp_drift. The row reset_settling waits for the comparator, because its figure needs STOP |
-| R8, the reference's noise set a floor | bias filter to a kHz pole, noise budget split | the filter (mf onto c2) is in vtc_ramp, with its pole between 7.8 and 24.3 kHz over the corners (Bias filter pole of vtc_ramp, runs/bias-filter.md). The noise bench is not built yet |
+| R8, the reference's noise set a floor | bias filter to a kHz pole, noise budget split | the filter (mf onto c2) is in vtc_ramp, with its pole between 7.8 and 24.3 kHz over the corners (`PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit 951697e, in Bias filter pole of vtc_ramp, runs/bias-filter.md). The noise bench is not built yet |
 | R9, the cascode fault could not fail INL | halve W3 in the sizing result after sizing | not built yet |
 | R10, CI's rebuild check compared a file with itself | `make netlists` writes build/ only, `make bless` copies | the [[rebuilt]] entry in signoff/vtc.toml compares cells/vtc_ramp/vtc_ramp.spice with the netlist that CI has just rebuilt, and .ci/run never calls `make bless` |
 | R11, the datasheet came before its figures | datasheet after sign-off | not built yet |
@@ -23,11 +23,11 @@ The findings R1 to R12 come from Design review of the plan, and R13 to R17 from 
 
 | Finding | Fix | Shown by |
 |---|---|---|
-| R13, compliance on every cycle walks the filtered bias | the cascode's gate from a bias branch of its own, and a dump device at the cascode's source that takes M4's current once the ramp nears the cascode's limit, so that m4 stays saturated through the whole cycle | the row ramp_drift after extraction at the five corners, 0.007 to 0.048 mV against 0.5 mV (the ramp generator's design note, Results), with the tests of its post-processing in tests/test_reset.py. Runs of 300 cycles at tt and ss_cold give 2.6 and 5.5 mV before and 0.009 and 0.063 mV after (Ramp drift over many cycles, runs/ramp-drift.md). M4's smallest margin over vdss over a whole cycle is -133 to -204 mV before and +31.7 to +55.1 mV after (the ramp generator's design note, Results) |
-| R14, the ramp's trunk runs beside START | START and START_B have neighbours only in each other and the supplies | the ramp's wiring capacitance to START and START_B from the extracted netlist, 18.8 fF before and 0.12 fF after, and the pedestal at tt (START's coupling to the ramp and to vbf, runs/start-coupling.md). In the sizing result, tests/test_sizing.py holds START apart from every signal net |
+| R13, compliance on every cycle walks the filtered bias | the cascode's gate from a bias branch of its own, and a dump device at the cascode's source that takes M4's current once the ramp nears the cascode's limit, so that m4 stays saturated through the whole cycle | the row ramp_drift after extraction at the five corners, 0.007 to 0.048 mV against 0.5 mV (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results), with the tests of its post-processing in tests/test_reset.py. Runs of 300 cycles at tt and ss_cold give 2.6 and 5.5 mV before and 0.009 and 0.063 mV after (Ramp drift over many cycles, runs/ramp-drift.md). M4's smallest margin over vdss over a whole cycle is -133 to -204 mV before and +31.7 to +55.1 mV after (`PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e, in the ramp generator's design note, Results) |
+| R14, the ramp's trunk runs beside START | START and START_B have neighbours only in each other and the supplies | the ramp's wiring capacitance to START and START_B from the extracted netlist, 18.8 fF before at commit d866ba8 and 0.12 fF after at commit 951697e, and the pedestal at tt (START's coupling to the ramp and to vbf, runs/start-coupling.md). In the sizing result, tests/test_sizing.py holds START apart from every signal net |
 | R15, the layout is clean but not matched | a generator with unit devices, placement patterns, dummies, rings, edge pins and hierarchy | not built yet, and vtc_ramp is still drawn by the row generator |
-| R16, limits that no test guards | tests of each limit and of the surviving mutants | not built yet; the mutants stay on the pending list (review:mutants) |
-| R17, what the remaining INL is made of | a lower-impedance source | the stretch row ramp_inl_stretch (0.05 %) is met after extraction at the five corners, 0.034 to 0.043 %, with m4 now saturated (the ramp generator's design note, Results). The breakdown of the bow in R17 was not repeated on the repaired circuit |
+| R16, limits that no test guards | tests of each limit and of the surviving mutants | a case just past each limit that the finding names, in tests/test_sizing.py (headroom margin), tests/test_measure.py and tests/test_reset.py (B before START falls, compliance against a hand value and as the first of two slope drops in both orders) and tests/test_generator.py (latch-up reach, kept-apart wires, smallest finger, track search count). Each of the ten surviving mutants fails a test (Mutants that survived the draw of R16, runs/mutants.md, at commit 3b22b82). The noise weighting study fails where v(out) has no rising crossing or ngspice reports an error (tests/test_weighting.py), and its 7.3 ratio was rerun at commit 951697e |
+| R17, what the remaining INL is made of | a lower-impedance source | the stretch row ramp_inl_stretch (0.05 %) is met after extraction at the five corners, 0.034 to 0.043 %, with m4 now saturated (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results). The breakdown of the bow in R17 was not repeated on the repaired circuit |
 
 ## Cases from a second review of the plan
 

@@ -28,11 +28,11 @@ The ramp generator charges a MIM capacitor from a cascoded pMOS current source w
 
 m5 mirrors ibias into m4 with a ratio of 3.5, so the ramp current is 3.5 uA, and m6 cascodes m5 so that m5 works at the same drain-source voltage as m4. M4's gate is fed from the ibias node through mf onto c2. The mirror's gain from the reference to the ramp grows with C, so the reference's noise would otherwise set a floor that no choice of C removes (Design review of the plan, R8). The filter puts the bias pole between 7.8 and 24.3 kHz over the corners, with M4's own 0.6 pF of gate capacitance counted (Bias filter pole of vtc_ramp, runs/bias-filter.md).
 
-The cascode's gate vcas has a branch of its own. mcp copies half of the reference current, mcn and mcs turn it into a sink, and the diode mcd sets vcas. In the first cut the cascode's gate sat on the ibias node, and that self-biased cascode had two faults. The ramp's rise drives a displacement current through M3's gate-drain capacitance into the gate node for the whole ramp, and on the ibias node that current was integrated by the bias filter, so every cycle left a little on vbf. And m4 worked 33 to 41 mV under its saturation voltage (PSP's vdss) at B at every corner (the first cut's saturation table in Results), because the self-biased cascode gives m5, and so m4, a drain-source voltage of only the difference between two gate-source voltages. Now vcas is a separate, decoupled node, the displacement current ends in mcd, and the diode's size puts M4's drain-source voltage over its vdss by 31.7 mV at ss_cold and up to 55.1 mV at ff_hot, at its smallest over a whole cycle. For that margin m4 and m5 moved from a gm/ID of 8 to 14 in the tt probe, which lowers their vdss at B from 200 to 246 mV to 133 to 171 mV and leaves room above B for the cascode.
+The cascode's gate vcas has a branch of its own. mcp copies half of the reference current, mcn and mcs turn it into a sink, and the diode mcd sets vcas. In the first cut the cascode's gate sat on the ibias node, and that self-biased cascode had two faults. The ramp's rise drives a displacement current through M3's gate-drain capacitance into the gate node for the whole ramp, and on the ibias node that current was integrated by the bias filter, so every cycle left a little on vbf. And m4 worked 33 to 41 mV under its saturation voltage (PSP's vdss) at B at every corner (the first cut's saturation table in Results), because the self-biased cascode gives m5, and so m4, a drain-source voltage of only the difference between two gate-source voltages. Now vcas is a separate, decoupled node, the displacement current ends in mcd, and the diode's size puts M4's drain-source voltage over its vdss by 31.7 mV at ss_cold and up to 55.1 mV at ff_hot, at its smallest over a whole cycle (the saturation table in Results). For that margin m4 and m5 moved from a gm/ID of 8 to 14 in the tt probe, which lowers their vdss at B from 200 to 246 mV to 133 to 171 mV and leaves room above B for the cascode.
 
 The paper's current source runs into compliance after B on every cycle. With START high for 500 ns the ramp keeps rising until m3 and then m4 leave saturation, m4's drain rises by 108 to 175 mV and kicks vbf through its gate-drain capacitance, and the bias filter holds what does not return at reset, so the ramp at B walked by 2.6 to 5.5 mV over the first few hundred cycles after a settled reset (Design review of the plan, R13, and Ramp drift over many cycles, runs/ramp-drift.md). Here the current is steered at the cascode's source before that happens. mdet has its source on the ramp and its gate on vdet, which lies a fixed step under vcas, where m3's gate sits. It therefore conducts once the ramp has come within a fixed distance of m3's source. In the saturation table below that happens 16 to 52 mV after m3's drain-source voltage has fallen to PSP's vdss, where m3 in weak inversion still carries its current and x has moved by only a few millivolts. det then rises against the few nanoamperes of mdk, msw turns on, and mdump, a copy of m3 at the same gate voltage, takes M4's current. While m3 is still saturated the two share it and x dips by up to 39 mV. Once the ramp reaches m3's limit mdump takes all of it at m3's gate-source voltage, so x returns to its reset value and never rises more than 12 mV above it. The ramp creeps on towards x until START falls. mdr clears det while START is low, so every ramp starts with the dump off. Without it, det still held part of the previous trip at the next START in the extracted netlist, and every cycle after the first started with the dump partly on.
 
-The dump engages 112 mV over B at sf_hot, where the headroom is smallest, and 217 to 233 mV over B at the other corners, which is 50.6 ns and 92 to 101 ns after B. A comparator that fires at B therefore sees the full slope for at least 50 ns. Over 20 mismatch samples at sf_hot the dump's level lay between 0.771 and 0.801 V, with B at 0.694 V (`signoff sim signoff/vtc.toml ramp --schematic --corner sf_hot --samples 20`). START keeps its 50 % duty.
+The dump engages 112 mV over B at sf_hot, where the headroom is smallest, and 217 to 233 mV over B at the other corners, which is 50.6 ns and 92 to 101 ns after B (`PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e). A comparator that fires at B therefore sees the full slope for at least 50 ns. Over 20 mismatch samples at sf_hot the dump's level lay between 0.771 and 0.801 V, with B at 0.694 V (`signoff sim signoff/vtc.toml ramp --schematic --corner sf_hot --samples 20` at commit 951697e). START keeps its 50 % duty.
 
 The paper steers the current with a series switch M1 between the cascode and the capacitor. A pMOS switch there can't pass the low end of the range. Its source then sits at its own gate-source voltage until the ramp rises past about 0.5 V, and from that point the cascode's drain capacitance is charged with the ramp, which bends the ramp in the middle of the span. Here the cascode drives the ramp node directly, and the reset switch m2 holds the node at ground and takes the 3.5 uA during reset. The source therefore stays saturated through reset, and its gates see no step at START. The ramp starts from the drop across m2, about 1 mV.
 
@@ -46,13 +46,13 @@ The cascode bias branch ([cascode_bias] in sizing/vtc.toml) and the end-of-ramp 
 
 ## Layout
 
-The layout is drawn by `make layout` from the same sizing result, with the kit's PCells placed and routed by our laygo2 technology. The pMOS rows share one n-well tied to vdd, the nMOS row sits over a ptap1 strip, and the three MIM capacitors lie side by side on top, with a vdd shield on TopMetal1 between facing top plates. Every net has a Metal4 trunk in a channel between the nMOS and pMOS rows. The cell is 96.42 by 58.73 um (5663 um2), and it is clean in the kit's DRC and in LVS.
+The layout is drawn by `make layout` from the same sizing result, with the kit's PCells placed and routed by our laygo2 technology. The pMOS rows share one n-well tied to vdd, the nMOS row sits over a ptap1 strip, and the three MIM capacitors lie side by side on top, with a vdd shield on TopMetal1 between facing top plates. Every net has a Metal4 trunk in a channel between the nMOS and pMOS rows. The cell is 96.42 by 58.73 um (5663 um2) as drawn by `make layout` at commit 951697e. `signoff run signoff/vtc.toml` at the same commit finds it clean in the kit's DRC, whose density and antenna rules it does not run, and in LVS.
 
-The sizing result lists the net pairs whose wires the generator keeps off neighbouring tracks. START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the supplies. vbf sits behind megohms and integrates what it picks up, so it keeps away from the ramp and from every net that steps when the dump takes over (x, vcas, x5, vdet, det and dump). det keeps away from its output dump and its reference vdet, and the ramp from ibias and x5. The ramp's wiring capacitance to START and START_B fell from 18.8 fF to 0.12 fF (START's coupling to the ramp and to vbf, runs/start-coupling.md). The generator keeps kept-apart wires off neighbouring tracks, but it does not yet keep a Metal3 wire of one from crossing the Metal4 trunk of the other. vbf still sees 0.024 fF of START and 0.066 fF of START_B in the same report, and with c2 at 2 pF the drift rows after extraction stay under 0.05 mV (Results).
+The sizing inputs name the nets that the layout keeps apart (the table apart of sizing/vtc.toml), and the sizing result lists them as pairs whose wires the generator keeps off neighbouring tracks. START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the supplies. vbf sits behind megohms and integrates what it picks up, so it keeps away from the ramp and from every net that steps when the dump takes over (x, vcas, x5, vdet, det and dump). det keeps away from its output dump and its reference vdet, and the ramp from ibias and x5. The ramp's wiring capacitance to START and START_B fell from 18.8 fF to 0.12 fF (START's coupling to the ramp and to vbf, runs/start-coupling.md). The generator keeps kept-apart wires off neighbouring tracks, but it does not yet keep a Metal3 wire of one from crossing the Metal4 trunk of the other. vbf still sees 0.024 fF of START and 0.066 fF of START_B in the same report, and with c2 at 2 pF the drift rows after extraction stay under 0.05 mV (Results).
 
 ## Results
 
-The figures below come from `signoff run signoff/vtc.toml` at commit 6cd2763, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` and `signoff sim signoff/vtc.toml reset --schematic` at the same commit.
+The figures below come from `signoff run signoff/vtc.toml` at commit 951697e, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` and `signoff sim signoff/vtc.toml reset --schematic` at the same commit.
 
 | Corner | INL, extracted (%) | INL, schematic (%) | Slope (V/us) | A to B (ns) | Dump level (V) | Drift, extracted (mV) | Drift, schematic (mV) |
 |---|---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ The figures below come from `signoff run signoff/vtc.toml` at commit 6cd2763, on
 | sf_hot | 0.043 | 0.043 | 2.402 | 249.8 | 0.799 | 0.019 | 0.016 |
 | fs_cold | 0.039 | 0.038 | 2.394 | 250.6 | 0.902 | 0.048 | 0.025 |
 
-Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and so is now the stretch row (0.05 %), which the first cut missed everywhere with 0.059 to 0.072 % (`signoff run signoff/vtc.toml` at commit ef9dd0b). m4 now works in saturation, where its output conductance no longer bows the ramp as much as it did in the first cut (Design review of the plan, R17). The drift is our own row ramp_drift (at most 0.5 mV), the largest difference from cycle 1 of v(ramp) at START minus 1 ns, A, mid-span and B over cycles 2 to 4 after a settled 5 us reset. Over 20 mismatch samples at ss_cold it lay between 0.012 and 0.065 mV (`signoff sim signoff/vtc.toml reset --schematic --corner ss_cold --samples 20`). Runs of 300 cycles on the schematic stay within 0.009 mV of cycle 1 at tt and within 0.063 mV at ss_cold, where the first cut walked by 2.6 and 5.5 mV (Ramp drift over many cycles, runs/ramp-drift.md).
+Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and so is now the stretch row (0.05 %), which the first cut missed everywhere with 0.059 to 0.072 % (`signoff run signoff/vtc.toml` at commit ef9dd0b). m4 now works in saturation, where its output conductance no longer bows the ramp as much as it did in the first cut (Design review of the plan, R17). The drift is our own row ramp_drift (at most 0.5 mV), the largest difference from cycle 1 of v(ramp) at START minus 1 ns, A, mid-span and B over cycles 2 to 4 after a settled 5 us reset. Over 20 mismatch samples at ss_cold it lay between 0.012 and 0.065 mV (`signoff sim signoff/vtc.toml reset --schematic --corner ss_cold --samples 20` at commit 951697e). Runs of 300 cycles on the schematic stay within 0.009 mV of cycle 1 at tt and within 0.063 mV at ss_cold, where the first cut walked by 2.6 and 5.5 mV (Ramp drift over many cycles, runs/ramp-drift.md).
 
-The saturation margins come from `PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 6cd2763, on the schematic, over cycle 2 after a settled reset. The supply current includes the 1 uA reference, against a budget of 6 uA for the ramp and its reference.
+The saturation margins come from `PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e, on the schematic, over cycle 2 after a settled reset. The supply current includes the 1 uA reference, against a budget of 6 uA for the ramp and its reference.
 
 | Corner | M4's least VDS over vdss (mV) | M4's VDS over vdss at B (mV) | M3's VDS over vdss at B (mV) | M4's vdss at B (mV) | x against its reset value, highest and lowest (mV) | Supply (uA) | Dump after B (ns) | Ramp at the dump, over B (mV) | vdet under vcas (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The saturation margins come from `PYTHONPATH=. .venv/bin/python runs/ramp-satura
 | sf_hot | 44.9 | 46.0 | 96.0 | 171 | +8.1, -35.2 | 5.61 | 50.6 | 112 | 158 |
 | fs_cold | 35.2 | 40.4 | 175.7 | 133 | +11.8, -32.2 | 5.61 | 98.6 | 228 | 80 |
 
-The same script with `--cell` on the first cut's netlist (cells/vtc_ramp/vtc_ramp.spice at commit d866ba8) gives the circuit before the repair, which has no dump.
+The same script at commit 951697e, run with `--cell` on the first cut's netlist (cells/vtc_ramp/vtc_ramp.spice at commit d866ba8), gives the circuit before the repair, which has no dump.
 
 | Corner | M4's least VDS over vdss (mV) | M4's VDS over vdss at B (mV) | M4's vdss at B (mV) | x against its reset value, highest and lowest (mV) | Supply (uA) |
 |---|---|---|---|---|---|

@@ -12,4 +12,4 @@ M4's gate is fed from the ibias node through mf, a 0.3/40 um pMOS with its gate 
 
 The fourth column is a second simulation of the same device alone, biased at the operating point's v(ibias), with 1 mV applied each way across it and the resistance taken from the difference of the two currents. The two agree within 0.4 %. A one-sided 1 mV test would read low where the gate and junction leakage of the device adds to the channel current.
 
-The table was printed by `PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit 6cd2763, on the committed schematic netlist cells/vtc_ramp/vtc_ramp.spice. The MIM corner of c2 was not applied to the pole, and the extracted netlist was not run. With the first cut's 1 pF and its 5.6/4 um M4 the pole lay between 3.8 and 47.5 kHz, counting c2 alone, as printed by the same command at commit ef9dd0b. v(ibias) now sits higher because m5 works at a gm/ID of 14 instead of 8, so mf has more gate drive and less resistance. With the larger capacitance the pole now lies lower than before at four corners and higher at ss_cold (7.8 against 3.8 kHz), a narrower range.
+The table was printed by `PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit 951697e, on the committed schematic netlist cells/vtc_ramp/vtc_ramp.spice. The MIM corner of c2 was not applied to the pole, and the extracted netlist was not run. With the first cut's 1 pF and its 5.6/4 um M4 the pole lay between 3.8 and 47.5 kHz, counting c2 alone, as printed by the same command at commit ef9dd0b. v(ibias) now sits higher because m5 works at a gm/ID of 14 instead of 8, so mf has more gate drive and less resistance. With the larger capacitance the pole now lies lower than before at four corners and higher at ss_cold (7.8 against 3.8 kHz), a narrower range.
