@@ -26,7 +26,7 @@ The findings R1 to R12 come from Design review of the plan, and R13 to R17 from 
 | R13, compliance on every cycle walks the filtered bias | the cascode's gate from a bias branch of its own, and a dump device at the cascode's source that takes M4's current once the ramp nears the cascode's limit, so that m4 stays saturated through the whole cycle | the row ramp_drift after extraction at the five corners, 0.007 to 0.048 mV against 0.5 mV (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results), with the tests of its post-processing in tests/test_reset.py. Runs of 300 cycles at tt and ss_cold give 2.6 and 5.5 mV before and 0.009 and 0.063 mV after (Ramp drift over many cycles, runs/ramp-drift.md). M4's smallest margin over vdss over a whole cycle is -133 to -204 mV before and +31.7 to +55.1 mV after (`PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e, in the ramp generator's design note, Results) |
 | R14, the ramp's trunk runs beside START | START and START_B have neighbours only in each other and the supplies | the ramp's wiring capacitance to START and START_B from the extracted netlist, 18.8 fF before at commit d866ba8 and 0.12 fF after at commit 951697e, and the pedestal at tt (START's coupling to the ramp and to vbf, runs/start-coupling.md). In the sizing result, tests/test_sizing.py holds START apart from every signal net |
 | R15, the layout is clean but not matched | a generator with unit devices, placement patterns, dummies, rings, edge pins and hierarchy | not built yet, and vtc_ramp is still drawn by the row generator |
-| R16, limits that no test guards | tests of each limit and of the surviving mutants | a case just past each limit that the finding names, in tests/test_sizing.py (headroom margin), tests/test_measure.py and tests/test_reset.py (B before START falls, compliance against a hand value and as the first of two slope drops in both orders) and tests/test_generator.py (latch-up reach, kept-apart wires, smallest finger, track search count). Each of the ten surviving mutants fails a test (Mutants that survived the draw of R16, runs/mutants.md, at commit 3b22b82). The noise weighting study fails where v(out) has no rising crossing or ngspice reports an error (tests/test_weighting.py), and its 7.3 ratio was rerun at commit 951697e |
+| R16, limits that no test guards | tests of each limit and of the surviving mutants | a case just past each limit that the finding names, in tests/test_sizing.py (headroom margin), tests/test_measure.py and tests/test_reset.py (B before START falls, compliance against a hand value and as the first of two slope drops in both orders) and tests/test_generator.py (latch-up reach, kept-apart wires, smallest finger, track search count). Each of the ten surviving mutants fails a test (Mutants that survived the draw of R16, runs/mutants.md, at commit e37891f). The noise weighting study fails where v(out) has no rising crossing or ngspice reports an error (tests/test_weighting.py), and its 7.3 ratio was rerun at commit 951697e |
 | R17, what the remaining INL is made of | a lower-impedance source | the stretch row ramp_inl_stretch (0.05 %) is met after extraction at the five corners, 0.034 to 0.043 %, with m4 now saturated (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results). The breakdown of the bow in R17 was not repeated on the repaired circuit |
 
 ## Cases from a second review of the plan

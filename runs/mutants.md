@@ -21,4 +21,4 @@ The table was printed by
 
     .venv/bin/python runs/mutants/survivors.py --workdir FOLDER
 
-from the root of a work tree at commit 3b22b82. Only these ten mutants were run. The other 20 of the draw were not run again, and no new draw was made.
+from the root of a work tree at commit e37891f, in 87 s. Only these ten mutants were run. The other 20 of the draw were not run again, and no new draw was made.
