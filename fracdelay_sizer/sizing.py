@@ -243,6 +243,8 @@ def check(record, source="sizing result"):
     for index, device in enumerate(record["devices"]):
         label = device.get("name", f"number {index + 1}") if isinstance(device, dict) else f"number {index + 1}"
         try:
+            if not isinstance(device["name"], str) or not device["name"]:
+                raise TypeError("name")
             terminals = MODELS.get(device["model"])
             if terminals is None:
                 raise SizingError(f"{source}: device {label} has model {device['model']!r}, which the tool does not know")

@@ -300,6 +300,8 @@ def broken(change):
     (broken(lambda r: r.update(ports="a vss")), "ports must be a list of names"),
     (broken(lambda r: r.update(devices=[])), "at least one device"),
     (broken(lambda r: r["devices"][0].pop("w_um")), "device m1 has a missing or garbled entry 'w_um'"),
+    (broken(lambda r: r["devices"][1].pop("name")), "device number 2 has a missing or garbled entry 'name'"),
+    (broken(lambda r: r["devices"][1].update(name=7)), "device 7 has a missing or garbled entry name"),
     (broken(lambda r: r["devices"][0].update(l_um="short")), "device m1 has a missing or garbled entry"),
     (broken(lambda r: r["devices"][0].update(model="nokit_nmos")), "model 'nokit_nmos', which the tool does not know"),
     (broken(lambda r: r["devices"][0]["pins"].pop("b")), "device m1 needs pins d, g, s, b"),
