@@ -104,9 +104,9 @@ def apart_pairs(devices, rules):
     return pairs
 
 
-def headroom_margin(vdd_min, end_v, source_gm_id, cascode_gm_id, required):
-    """What is left of the lowest supply over B once M4 and M3 take their 2 I / gm each."""
-    margin = vdd_min - end_v - 2 / source_gm_id - 2 / cascode_gm_id
+def headroom_margin(headroom, saturation, required, vdd_min):
+    """What is left of the headroom over B once M4 and M3 take their saturation voltages."""
+    margin = headroom - saturation
     if margin < required:
         raise SizingError(f"headroom margin {margin:.4f} V is below {required} V at VDD {vdd_min} V")
     return margin
@@ -153,8 +153,8 @@ def size_ramp(inputs, corners, work):
     headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V", "the ramp must stay linear up to B at the lowest supply")
     needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V", "M4 and M3 in series must both stay saturated")
     step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4",
-         headroom_margin(vdd_min, numbers.end_v, choice["source_gm_id"], choice["cascode_gm_id"],
-                         choice["headroom_margin_v"]), "V", "what is left for the reset switch and for process spread")
+         headroom_margin(headroom, needed, choice["headroom_margin_v"], vdd_min), "V",
+         "what is left for the reset switch and for process spread")
 
     unit_current = choice["ibias_a"] / 2
     units = round(2 * ratio)

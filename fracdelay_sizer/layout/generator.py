@@ -94,7 +94,7 @@ def read_sizing(path, cell):
     run side by side."""
     record = sizing.read(path, cell)
     devices = [Device(entry["name"], MODELS[entry["model"]], dict(entry["pins"]), float(entry["w_um"]),
-                      float(entry["l_um"]), entry.get("ng", 1) if entry["model"] != "cap_cmim" else 1)
+                      float(entry["l_um"]), entry["ng"] if entry["model"] != "cap_cmim" else 1)
                for entry in record["devices"]]
     return record["ports"], devices, [tuple(pair) for pair in record.get("apart", [])]
 
