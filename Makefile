@@ -16,8 +16,9 @@ setup: .venv/installed
 	.venv/bin/pip install -q -e ".[test]"
 	touch $@
 
+# JOBS=N runs N sweeps at once; the default is the core count
 lut:
-	@echo "lookup tables are not built yet (pending row sizer:lut)" >&2; exit 1
+	$(SIZER) lut $(if $(JOBS),--jobs $(JOBS))
 
 $(BUILD)/sizing/vtc_ramp.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
 	$(SIZER) size

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, benches, kit, netlist, ngspice, paper, sizing, tables
+from . import BUILD, benches, kit, lut, netlist, ngspice, paper, sizing, tables
 
 CELLS = ("vtc_ramp",)
 
@@ -15,6 +15,19 @@ def numbers(arguments):
     inputs = sizing.load_inputs(arguments.inputs)
     for name, value in paper.from_inputs(inputs["converter"]).table().items():
         print(f"{name} = {value:.6g}")
+
+
+def tables_step(arguments):
+    start = time.monotonic()
+    built, kept = lut.build(arguments.limits, Path(arguments.build) / "lut", jobs=arguments.jobs, force=arguments.force)
+    print(f"lut: {len(built)} tables swept, {kept} kept as they were, in {time.monotonic() - start:.0f} s")
+
+
+def lookup(arguments):
+    table = lut.load(arguments.device, arguments.process, arguments.temp, Path(arguments.build) / "lut")
+    point = table.design(arguments.gm_id, arguments.length, arguments.vds, arguments.vsb)
+    for name, value in point.items():
+        print(f"{name} = {value:.6g} {lut.FIGURES[name]}".rstrip())
 
 
 def size(arguments):
@@ -78,13 +91,27 @@ def main(argv=None):
     steps = parser.add_subparsers(dest="step", required=True)
     for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
         steps.add_parser(name).set_defaults(function=function)
+    sweep = steps.add_parser("lut", help="sweep the gm/ID lookup tables into build/lut")
+    sweep.add_argument("--jobs", type=int, default=None, help="ngspice runs at once; default: the core count")
+    sweep.add_argument("--force", action="store_true", help="sweep every table again, even one that is current")
+    sweep.set_defaults(function=tables_step)
+    query = steps.add_parser("lookup", help="read one device off its table at a gm/ID")
+    query.add_argument("device", choices=lut.DEVICES)
+    query.add_argument("process")
+    query.add_argument("temp", type=float)
+    query.add_argument("--gm-id", type=float, required=True, help="gm/ID in 1/V")
+    query.add_argument("--length", type=float, required=True, help="L in um")
+    query.add_argument("--vds", type=float, required=True, help="VDS in V, a magnitude for the pMOS")
+    query.add_argument("--vsb", type=float, default=0.0, help="VSB in V, a magnitude for the pMOS")
+    query.set_defaults(function=lookup)
     drawing = steps.add_parser("layout", help="lay out cells, each from build/sizing/CELL.json")
     drawing.add_argument("cells", nargs="*", help=f"default: {' '.join(CELLS)}")
     drawing.set_defaults(function=layout)
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments) or 0
-    except (kit.KitError, ngspice.SimulationError, sizing.SizingError, netlist.NetlistError, paper.InputError) as error:
+    except (kit.KitError, lut.LutError, ngspice.SimulationError, sizing.SizingError, netlist.NetlistError,
+            paper.InputError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
