@@ -92,7 +92,7 @@ def main(argv=None):
     for name, function in (("numbers", numbers), ("size", size), ("netlists", netlists), ("bless", bless)):
         steps.add_parser(name).set_defaults(function=function)
     sweep = steps.add_parser("lut", help="sweep the gm/ID lookup tables into build/lut")
-    sweep.add_argument("--jobs", type=int, default=None, help="ngspice runs at once; default: the core count")
+    sweep.add_argument("--jobs", type=int, default=None, help="ngspice runs at once; default: the cores that this process may use")
     sweep.add_argument("--force", action="store_true", help="sweep every table again, even one that is current")
     sweep.set_defaults(function=tables_step)
     query = steps.add_parser("lookup", help="read one device off its table at a gm/ID")

@@ -18,6 +18,7 @@ from scipy.interpolate import RegularGridInterpolator, make_interp_spline
 from scipy.optimize import brentq
 
 from . import __version__, kit, ngspice
+from .netlist import environment
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMPERATURES = (-20.0, 27.0, 85.0)
@@ -147,8 +148,6 @@ def kit_hash(section="mos_tt", kit_name=kit.KIT):
 # Sweep
 
 def deck(request, grid=GRID, folder=None):
-    from .netlist import environment
-
     sign = -1 if request.device.endswith("pmos") else 1
     instance = "nsg13_lv_pmos" if sign < 0 else "nsg13_lv_nmos"
     vectors = [f"@n.xl{index}.{instance}[{name}]" for index in range(len(grid.lengths_um)) for name in OPERATING]
@@ -210,11 +209,11 @@ def metadata(request, grid, digest):
 def write(path, arrays, meta):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    with open(partial, "wb") as stream:
+    unfinished = path.with_name(path.name + ".partial")
+    with open(unfinished, "wb") as stream:
         np.savez(stream, metadata=np.array(json.dumps(meta, sort_keys=True)),
                  **{name: value.astype(np.float32) for name, value in arrays.items()})
-    os.replace(partial, path)
+    os.replace(unfinished, path)
 
 
 def table_path(folder, request):
@@ -244,7 +243,10 @@ def progress(done, total, start, stream):
 
 
 def build(limits_path, folder, jobs=None, grid=GRID, force=False, kit_name=kit.KIT, stream=sys.stderr):
-    """Sweeps every table that is missing or does not load cleanly; with force, every table."""
+    """Sweeps every table that is missing or does not load cleanly; with force, every table. Without jobs, one
+    sweep runs on each core that this process may use."""
+    if jobs is not None and jobs < 1:
+        raise LutError(f"--jobs must be at least 1, not {jobs}")
     digest = kit_hash(kit_name=kit_name)
     folder = Path(folder)
     wanted = requests(limits_path)
@@ -262,7 +264,7 @@ def build(limits_path, folder, jobs=None, grid=GRID, force=False, kit_name=kit.K
     built = []
     if todo:
         progress(0, len(todo), start, stream)
-        with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+        with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
             futures = [pool.submit(build_one, request, folder, grid, digest) for request in todo]
             for future in as_completed(futures):
                 built.append(future.result()[0])

@@ -376,3 +376,8 @@ def test_progress_writes_one_line_per_call():
     assert len(lines[:-1]) == 4 and "\r" not in stream.getvalue()
     for done, line in enumerate(lines[:-1]):
         assert f" {done}/3 tables" in line
+
+
+def test_build_refuses_no_workers(tmp_path):
+    with pytest.raises(lut.LutError, match="--jobs must be at least 1, not 0"):
+        lut.build(ROOT / "signoff" / "vtc.limits.toml", tmp_path, jobs=0, stream=io.StringIO())
