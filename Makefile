@@ -7,7 +7,7 @@ CELLS := vtc_ramp
 
 .PHONY: all setup lut size netlists layout views signoff datasheet bless test clean
 
-all: netlists layout
+all: lut netlists layout
 
 setup: .venv/installed
 
@@ -23,7 +23,7 @@ lut:
 $(BUILD)/sizing/vtc_ramp.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
 	$(SIZER) size
 
-size: $(BUILD)/sizing/vtc_ramp.json
+size: lut $(BUILD)/sizing/vtc_ramp.json
 
 netlists: size
 	$(SIZER) netlists

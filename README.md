@@ -20,25 +20,26 @@ On a fresh machine, from the repository's root:
 | Magic and Netgen | LVS and extraction, called by `signoff` |
 | KLayout and its Python module `klayout` | the kit's PCells, the GDS writer and the kit's DRC |
 | IHP SG13G2 under `$PDK_ROOT` (ihp-sg13g2) | device models, PCells and rules |
-| Python 3.11 with numpy, jinja2, spicelib, laygo2 0.6.9, PyYAML, matplotlib, klayout, pytest | the package and its tests; laygo2 declares no dependencies and needs numpy, PyYAML and matplotlib to import |
+| Python 3.11 with numpy, scipy, jinja2, spicelib, laygo2 0.6.9, PyYAML, matplotlib, klayout, pytest | the package and its tests; laygo2 declares no dependencies and needs numpy, PyYAML and matplotlib to import |
 | GNU make | the flow |
 
-Every package named in the specification is served by the registries, so none is replaced. scipy, which the lookup tables will use for their interpolation, is left out until code imports it.
+Every package named in the specification is served by the registries, so none is replaced.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, which CI prints after every run.
 
 ## Flow
 
-Each step reads the files of the step before it and writes its own under build/. The make targets call the package's command line, `python -m fracdelay_sizer --build build STEP`, whose steps are size, netlists, layout and bless.
+Each step reads the files of the step before it and writes its own under build/. The make targets call the package's command line, `python -m fracdelay_sizer --build build STEP`, whose steps are lut, size, netlists, layout and bless. Its step lookup reads one device off its table at a gm/ID (gm/ID lookup tables, docs/lut.md).
 
 | Step | Command | Writes |
 |---|---|---|
+| Lookup tables | `make lut` (`JOBS=N` sweeps N at once, by default one per core) | build/lut/{device}_{process}_{temp}.npz, 30 tables |
 | Sizing | `make size` | build/sizing/vtc_ramp.json, every device with the reasoning behind it |
 | Netlists | `make netlists` | build/cells/vtc_ramp.spice, the bench parameters build/cells/vtc_params.spice and the sizing table build/docs/vtc-ramp-sizing.md |
 | Layout | `make layout` | build/gds/vtc_ramp.gds |
 | Sign-off | `make signoff` | build/signoff/vtc/report.json |
 
-The netlists under cells/ and the sizing table in docs/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. The lookup tables (`make lut`), the views and the datasheet are not built yet and stand on the pending list.
+The netlists under cells/ and the sizing table in docs/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.
 
 ## Repository
 
