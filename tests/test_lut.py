@@ -381,3 +381,25 @@ def test_progress_writes_one_line_per_call():
 def test_build_refuses_no_workers(tmp_path):
     with pytest.raises(lut.LutError, match="--jobs must be at least 1, not 0"):
         lut.build(ROOT / "signoff" / "vtc.limits.toml", tmp_path, jobs=0, stream=io.StringIO())
+
+
+# Command line
+
+def test_lookup_prints_the_design_figures(tmp_path, capsys):
+    from fracdelay_sizer.__main__ import main
+
+    digest = lut.kit_hash()
+    lut.write(lut.table_path(tmp_path / "lut", REQUEST), model(lut.GRID), lut.metadata(REQUEST, lut.GRID, digest))
+    assert main(["--build", str(tmp_path), "lookup", "sg13_lv_nmos", "tt", "27", "--gm-id", "10",
+                 "--length", "0.5", "--vds", "0.6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == set(lut.FIGURES)
+    # gm/ID of the model is 25 exp(-vgs)
+    assert float(printed["vgs"].split()[0]) == pytest.approx(math.log(2.5), abs=1e-5)
+
+    assert main(["--build", str(tmp_path), "lookup", "sg13_lv_nmos", "tt", "27", "--gm-id", "10",
+                 "--length", "0.5", "--vds", "1.3"]) == 1
+    assert "vds = 1.3 V is outside the grid" in capsys.readouterr().err
+    assert main(["--build", str(tmp_path), "lookup", "sg13_lv_pmos", "tt", "27", "--gm-id", "10",
+                 "--length", "0.5", "--vds", "0.6"]) == 1
+    assert "sg13_lv_pmos_tt_27.npz is missing" in capsys.readouterr().err

@@ -35,7 +35,7 @@ Each file carries its metadata: the device, the process and section, the tempera
 
     .venv/bin/python -m fracdelay_sizer lookup sg13_lv_nmos tt 27 --gm-id 15 --length 0.5 --vds 0.6
 
-which prints, among the rest, a VGS of 0.360 V, 3.09 uA/um and an fT of 2.04 GHz, so a 10 uA device at that bias is 3.2 um wide. The fT is gm / (2 pi cgg) by definition. The current gain of the device itself falls to 1 several percent higher, because the drain-gate capacitance also carries the gate's signal to the drain.
+which prints, among the rest, a VGS of 0.360 V, 3.09 uA/um and an fT of 2.04 GHz (on the tables swept at commit f289832), so a 10 uA device at that bias is 3.2 um wide. The fT is gm / (2 pi cgg) by definition. The current gain of the device itself falls to 1 several percent higher, because the drain-gate capacitance also carries the gate's signal to the drain.
 
 Interpolation is scipy's RegularGridInterpolator with cubic splines, on the logarithm of id, gm, gds, gmb, sid and sfl (through asinh, so that the few slightly negative values of gm near VGS = 0 stay finite), on log L, and on the plain values of vth and the capacitances. The interpolator solves its spline coefficients one axis at a time, which is exact. Its default iterative solver stops at an absolute tolerance of 1e-6 and left up to 0.4 % of gds at the grid points. The VDS = 0 plane is kept in the file but is not interpolated, since the current is zero there, so lookups start at VDS = 20 mV. A query outside the grid raises an error that names the axis. The first lookup of a table builds its interpolator, which takes about 4 s, and later ones take milliseconds.
 
