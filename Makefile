@@ -7,7 +7,7 @@ CELLS := vtc_ramp
 
 .PHONY: all setup lut size netlists layout views signoff datasheet bless test clean
 
-all: lut netlists layout
+all: netlists layout
 
 setup: .venv/installed
 
@@ -16,7 +16,7 @@ setup: .venv/installed
 	.venv/bin/pip install -q -e ".[test]"
 	touch $@
 
-# JOBS=N runs N sweeps at once; the default is the core count
+# JOBS=N runs N sweeps at once; the default is one on each core that make may use
 lut:
 	$(SIZER) lut $(if $(JOBS),--jobs $(JOBS))
 

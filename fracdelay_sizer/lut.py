@@ -107,6 +107,21 @@ def requests(limits_path):
     return [Request(device, process, temp) for device in DEVICES for process in processes for temp in TEMPERATURES]
 
 
+def polarity(device):
+    """+1 for the nMOS, -1 for the pMOS, whose terminal voltages are swept with the opposite sign."""
+    return -1 if device.endswith("pmos") else 1
+
+
+def model(device):
+    """The PSP device inside the kit's subcircuit, whose operating-point values ngspice reports."""
+    return "nsg13_lv_pmos" if polarity(device) < 0 else "nsg13_lv_nmos"
+
+
+def total(name, device_path, device):
+    """The ngspice expression that adds up one stored quantity of the device at device_path (n.xm, say)."""
+    return " + ".join(f"@{device_path}.{model(device)}[{part}]" for part in QUANTITIES[name][0])
+
+
 # Kit identity
 
 def model_files(folder, section):
@@ -148,11 +163,10 @@ def kit_hash(section="mos_tt", kit_name=kit.KIT):
 # Sweep
 
 def deck(request, grid=GRID, folder=None):
-    sign = -1 if request.device.endswith("pmos") else 1
-    instance = "nsg13_lv_pmos" if sign < 0 else "nsg13_lv_nmos"
-    vectors = [f"@n.xl{index}.{instance}[{name}]" for index in range(len(grid.lengths_um)) for name in OPERATING]
+    vectors = [f"@n.xl{index}.{model(request.device)}[{name}]"
+               for index in range(len(grid.lengths_um)) for name in OPERATING]
     return environment().get_template("lut.sp.j2").render(
-        device=request.device, section=request.section, temp=f"{request.temp:g}", sign=sign,
+        device=request.device, section=request.section, temp=f"{request.temp:g}", sign=polarity(request.device),
         models=kit.models(folder or kit.root()), lengths=[f"{length:g}" for length in grid.lengths_um],
         vsb_values=grid.vsb, vectors=vectors, vgs_step=grid.vgs_step, vgs_stop=grid.vgs_stop,
         vds_step=grid.vds_step, vds_stop=grid.vds_stop)
@@ -184,7 +198,7 @@ def read_sweep(path, grid, sign):
 def sweep(request, folder, grid=GRID):
     """Runs one table's deck in its own folder and returns its arrays on the axes AXES."""
     folder = Path(folder)
-    sign = -1 if request.device.endswith("pmos") else 1
+    sign = polarity(request.device)
     ngspice.run(deck(request, grid), folder, "sweep")
     planes = []
     for index in range(len(grid.vsb)):

@@ -38,7 +38,7 @@ def test_sweep_puts_values_at_their_grid_point(device, tmp_path):
 
 @pytest.mark.parametrize("device", lut.DEVICES)
 def test_threshold_within_the_specification(device, tmp_path):
-    sign = -1 if device.endswith("pmos") else 1
+    sign = lut.polarity(device)
     vgs, current = hand.transfer(request(device), 10.0, 0.13, tmp_path)
     threshold = sign * hand.max_slope_threshold(vgs, current, hand.THRESHOLD_VDS)
     low, _, high = hand.THRESHOLD_RANGE[device]

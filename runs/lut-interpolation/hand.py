@@ -29,12 +29,8 @@ def header(request, folder=None):
     return [f".lib {kit.models(folder or kit.root())}/cornerMOSlv.lib {request.section}", f".temp {request.temp:g}"]
 
 
-def instance(request):
-    return "nsg13_lv_pmos" if request.device.endswith("pmos") else "nsg13_lv_nmos"
-
-
 def sources(request, vgs, vds, vsb, ac=False):
-    sign = -1 if request.device.endswith("pmos") else 1
+    sign = lut.polarity(request.device)
     return [f"vg g 0 dc {sign * vgs:.6f}" + (" ac 1" if ac else ""), f"vd d 0 {sign * vds:.6f}",
             f"vb b 0 {-sign * vsb:.6f}"]
 
@@ -45,9 +41,8 @@ def operating_point(request, point, folder, width_um=1.0, fingers=1):
              *sources(request, point["vgs"], point["vds"], point["vsb"]),
              f"xm d g 0 b {request.device} w={width_um:g}u l={point['length_um']:g}u ng={fingers} m=1",
              ".control", "set num_threads=1", "option numdgt=10", "op"]
-    for name, (parts, _, _) in lut.QUANTITIES.items():
-        total = " + ".join(f"@n.xm.{instance(request)}[{part}]" for part in parts)
-        lines += [f"let q_{name} = {total}", f"print q_{name}"]
+    for name in lut.QUANTITIES:
+        lines += [f"let q_{name} = {lut.total(name, 'n.xm', request.device)}", f"print q_{name}"]
     figures = ngspice.run("\n".join(lines + [".endc", ".end", ""]), folder, "op")
     return {name: figure(figures, f"q_{name}") for name in lut.QUANTITIES}
 
@@ -87,7 +82,7 @@ def unity_crossing(frequency, gain):
 def capacitance(request, point, folder, driven, sensed):
     """Capacitance from the imaginary part of the current into one terminal's source at ADMITTANCE_HZ, with an AC
     voltage on the driven terminal (gate or drain) and every other terminal held at AC ground."""
-    sign = -1 if request.device.endswith("pmos") else 1
+    sign = lut.polarity(request.device)
     lines = [f"{driven} to {sensed} capacitance of {request.device}", *header(request),
              f"vg g 0 dc {sign * point['vgs']:.6f}" + (" ac 1" if driven == "gate" else ""),
              f"vd d 0 dc {sign * point['vds']:.6f}" + (" ac 1" if driven == "drain" else ""),
@@ -120,7 +115,7 @@ def drain_noise(request, point, folder):
 
 def transfer(request, width_um, length_um, folder):
     """VGS and drain current magnitudes of a sweep at VDS = THRESHOLD_VDS and VSB = 0."""
-    sign = -1 if request.device.endswith("pmos") else 1
+    sign = lut.polarity(request.device)
     lines = [f"transfer characteristic of {request.device} {width_um:g}/{length_um:g}", *header(request),
              "vg g 0 0", f"vd d 0 {sign * THRESHOLD_VDS}",
              f"xm d g 0 0 {request.device} w={width_um:g}u l={length_um:g}u ng=1 m=1",
@@ -218,7 +213,7 @@ def main():
     print("| Device | Process | Extracted VT (V) | Specification min / target / max (V) | Table vth at W = 1 um (V) |")
     print("|---|---|---|---|---|")
     for device in lut.DEVICES:
-        sign = -1 if device.endswith("pmos") else 1
+        sign = lut.polarity(device)
         for process in ("tt", "ss", "ff", "sf", "fs"):
             request = lut.Request(device, process, 27.0)
             vgs, current = transfer(request, 10.0, 0.13, folder / request.name / "vt")

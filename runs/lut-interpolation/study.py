@@ -56,8 +56,7 @@ def draw(rng, count, grid=lut.GRID, lengths=None):
 
 
 def deck(request, points, folder=None):
-    sign = -1 if request.device.endswith("pmos") else 1
-    instance = "nsg13_lv_pmos" if sign < 0 else "nsg13_lv_nmos"
+    sign = lut.polarity(request.device)
     lines = [f"direct operating points of {request.device} at {request.section}, {request.temp:g} C",
              f".lib {kit.models(folder or kit.root())}/cornerMOSlv.lib {request.section}", f".temp {request.temp:g}"]
     for index in range(len(points["vgs"])):
@@ -68,8 +67,8 @@ def deck(request, points, folder=None):
     lines += [".control", "set num_threads=1", "option numdgt=10", "op"]
     for index in range(len(points["vgs"])):
         for name in COMPARED:
-            total = " + ".join(f"@n.xp{index}.{instance}[{part}]" for part in lut.QUANTITIES[name][0])
-            lines += [f"let p{index}_{name} = {total}", f"print p{index}_{name}"]
+            lines += [f"let p{index}_{name} = {lut.total(name, f'n.xp{index}', request.device)}",
+                      f"print p{index}_{name}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
