@@ -44,7 +44,7 @@ def views(build, cell):
     record = sizing.read(Path(build) / "sizing" / f"{cell}.json")
     document = cell.replace("_", "-")
     return [(netlist.render(record), Path(build) / "cells" / f"{cell}.spice", Path("cells") / cell / f"{cell}.spice"),
-            (tables.render(record), Path(build) / "docs" / f"{document}-sizing.md", Path("docs") / f"{document}-sizing.md")]
+            (tables.render(record), Path(build) / "doc" / f"{document}-sizing.md", Path("doc") / f"{document}-sizing.md")]
 
 
 def netlists(arguments):

@@ -29,17 +29,17 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ## Flow
 
-Each step reads the files of the step before it and writes its own under build/. The make targets call the package's command line, `python -m fracdelay_sizer --build build STEP`, whose steps are lut, size, netlists, layout and bless. Its step lookup reads one device off its table at a gm/ID (gm/ID lookup tables, docs/lut.md).
+Each step reads the files of the step before it and writes its own under build/. The make targets call the package's command line, `python -m fracdelay_sizer --build build STEP`, whose steps are lut, size, netlists, layout and bless. Its step lookup reads one device off its table at a gm/ID (gm/ID lookup tables, doc/lut.md).
 
 | Step | Command | Writes |
 |---|---|---|
 | Lookup tables | `make lut` (`JOBS=N` sweeps N at once, by default one per core) | build/lut/{device}_{process}_{temp}.npz, 30 tables |
 | Sizing | `make size` | build/sizing/vtc_ramp.json, every device with the reasoning behind it |
-| Netlists | `make netlists` | build/cells/vtc_ramp.spice, the bench parameters build/cells/vtc_params.spice and the sizing table build/docs/vtc-ramp-sizing.md |
+| Netlists | `make netlists` | build/cells/vtc_ramp.spice, the bench parameters build/cells/vtc_params.spice and the sizing table build/doc/vtc-ramp-sizing.md |
 | Layout | `make layout` | build/gds/vtc_ramp.gds |
 | Sign-off | `make signoff` | build/signoff/vtc/report.json |
 
-The netlists under cells/ and the sizing table in docs/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.
+The netlists under cells/ and the sizing table in doc/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.
 
 ## Repository
 
@@ -52,4 +52,4 @@ The netlists under cells/ and the sizing table in docs/ are copied from build/ b
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, with the inputs that we wrote for them in tests/cases |
 | runs/ | short reports of runs and studies, and the scripts that made them |
-| docs/ | design notes and the review table |
+| doc/ | design notes and the review table |

@@ -1,6 +1,6 @@
 # Lookup-table error between grid points
 
-Sizing reads every device off the gm/ID lookup tables (gm/ID lookup tables, docs/lut.md), which interpolate between grid points with cubic splines. We measured that error against ngspice at random bias points of both devices at tt, 27 C and ss, -20 C. Each device was drawn 1000 times with L log-uniform from 0.13 to 4 um, VGS from 0 to 1.26 V, VDS from 0.1 to 1.26 V and VSB from 0 to 0.6 V, with no coordinate within 1 mV or 1 nm of a grid value. Each point was simulated on its own as an operating point of a 1 um device, and the table was read at the same point. The figures below are taken over the region that sizing uses, the points with VDS of at least 0.1 V, a simulated gm/ID from 5 to 25 /V and a current of at least 1 nA/um, which leaves 285 to 313 points per table. The goal is a worst error under 1 % and a median under 0.1 %.
+Sizing reads every device off the gm/ID lookup tables (gm/ID lookup tables, doc/lut.md), which interpolate between grid points with cubic splines. We measured that error against ngspice at random bias points of both devices at tt, 27 C and ss, -20 C. Each device was drawn 1000 times with L log-uniform from 0.13 to 4 um, VGS from 0 to 1.26 V, VDS from 0.1 to 1.26 V and VSB from 0 to 0.6 V, with no coordinate within 1 mV or 1 nm of a grid value. Each point was simulated on its own as an operating point of a 1 um device, and the table was read at the same point. The figures below are taken over the region that sizing uses, the points with VDS of at least 0.1 V, a simulated gm/ID from 5 to 25 /V and a current of at least 1 nA/um, which leaves 285 to 313 points per table. The goal is a worst error under 1 % and a median under 0.1 %.
 
 ## Results
 

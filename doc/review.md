@@ -10,7 +10,7 @@ The findings R1 to R12 come from Design review of the plan, and R13 to R17 from 
 | R2, headroom prediction and measurement differed | compare 2I/gm of M3 and M4 from the tool with 2 ids/gm in ngspice at mid-span | not built yet. The first-cut sizing records its 2I/gm estimate (step "saturation voltages" in build/sizing/vtc_ramp.json), and the prediction check comes with the table-based sizing |
 | R3, comparator input range constrained at one end | window checked at both ends at every corner | not built yet, the comparator is not designed |
 | R4, START to B did not fit the coarse counter | A at s times 5 Tclk, B = A + 600 mV | tests/test_paper.py (A = 93.75 mV, B = 693.75 mV, 9 bits, and 8 bits with a fine LSB 1 % longer), and the ramp bench prints the A-to-B time at every corner |
-| R5, the slope follows the MIM corner | print the A-to-B time per corner, calibrate in the next release | the ramp bench's A-to-B time at the five corners, 224.2 to 274.7 ns after extraction (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results, docs/vtc-ramp.md). The trim stays on the pending list as next:slope_calibration |
+| R5, the slope follows the MIM corner | print the A-to-B time per corner, calibrate in the next release | the ramp bench's A-to-B time at the five corners, 224.2 to 274.7 ns after extraction (`signoff run signoff/vtc.toml` at commit 951697e, in the ramp generator's design note, Results, doc/vtc-ramp.md). The trim stays on the pending list as next:slope_calibration |
 | R6, the comparator's decision disturbed the ramp | INL bench with vin at vdd, transfer INL in the delay bench | not built yet. Until the comparator exists the ramp bench loads the ramp with a capacitor for its input |
 | R7, compliance on every cycle was invisible | INL on cycle 3, settling of cycles 2 to 4 against cycle 1 | INL on cycle 3 is built (benches/vtc/ramp.sp and measure.ramp, whose tests in tests/test_measure.py read the third cycle of a written ramp). The reset bench (benches/vtc/reset.sp) compares cycles 2 to 4 with a settled cycle 1 for the ramp alone, in our row ramp_drift. The row reset_settling waits for the comparator, because its figure needs STOP |
 | R8, the reference's noise set a floor | bias filter to a kHz pole, noise budget split | the filter (mf onto c2) is in vtc_ramp, with its pole between 7.8 and 24.3 kHz over the corners (`PYTHONPATH=. .venv/bin/python runs/bias-filter/pole.py` at commit 951697e, in Bias filter pole of vtc_ramp, runs/bias-filter.md). The noise bench is not built yet |

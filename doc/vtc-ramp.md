@@ -38,7 +38,7 @@ The paper steers the current with a series switch M1 between the cascode and the
 
 ## Sizing
 
-`make size` writes every step with its equation and reason into build/sizing/vtc_ramp.json. The sizing table (Sizing of vtc_ramp, docs/vtc-ramp-sizing.md) is written from that file by `make netlists` together with the netlist, and `make bless` copies both into place. Sign-off holds the committed table equal to a rebuild, as it does the netlist.
+`make size` writes every step with its equation and reason into build/sizing/vtc_ramp.json. The sizing table (Sizing of vtc_ramp, doc/vtc-ramp-sizing.md) is written from that file by `make netlists` together with the netlist, and `make bless` copies both into place. Sign-off holds the committed table equal to a rebuild, as it does the netlist.
 
 The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 20 fF for the comparator and 41 fF for the devices and wiring, which was chosen so that the extracted slope lands on 2.4 V/us at tt (2.400 V/us in the Results below). The headroom check takes 2I/gm of m3 and m4 at gm/ID of 25 and 14 (223 mV against the 446 mV between B and the lowest supply).
 
