@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -14,8 +15,12 @@ BOLTZMANN = 1.380649e-23
 SIZING_GRID_UM = 0.01
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
+# Poly resistors at the typical sheet: ohm/sq, body width over drawn width (um) and end resistance (ohm um), from
+# the kit's resistors_mod.lib, where r3_cmc narrows or widens the body a second time by the model's xw
+RESISTORS = {"rppd": (260.0, 0.012, 35.0), "rhigh": (1360.0, -0.08, 80.0)}
 # Terminals of each device model, in netlist order
-MODELS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus")}
+MODELS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus"),
+          "rhigh": ("plus", "minus", "bulk"), "rppd": ("plus", "minus", "bulk")}
 
 
 class SizingError(RuntimeError):
@@ -85,10 +90,15 @@ def apart_pairs(devices, rules):
     def names(value, where):
         if not isinstance(value, list) or not all(isinstance(net, str) for net in value):
             raise SizingError(f"sizing inputs: {where} must be a list of net names, not {value!r}")
-        unknown = [net for net in value if net not in nets]
-        if unknown:
-            raise SizingError(f"sizing inputs: {where} names {', '.join(unknown)}, which no device connects to")
-        return value
+        found = []
+        for entry in value:
+            # NAME_* stands for the inner nets of resistor NAME's pieces
+            matches = (sorted(net for net in nets if re.fullmatch(re.escape(entry[:-1]) + r"\d+", net))
+                       if entry.endswith("_*") else [entry] if entry in nets else [])
+            if not matches:
+                raise SizingError(f"sizing inputs: {where} names {entry}, which no device connects to")
+            found += matches
+        return found
 
     for key in ("switching", "supplies", "quiet"):
         if key not in rules:
@@ -117,6 +127,30 @@ def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
             "w_um": snap(snap(finger_um) * fingers), "l_um": snap(length_um), "ng": fingers}
 
 
+def resistor_length_um(model, resistance, width_um):
+    """Body length of a straight poly resistor of the kit's model at the typical sheet resistance."""
+    sheet, width_offset_um, end_ohm_um = RESISTORS[model]
+    body = resistance - 2 * end_ohm_um / width_um
+    if body <= 0:
+        raise SizingError(f"{model} of {resistance:.4g} ohm is shorter than its two ends at {width_um} um wide")
+    return body * (width_um + width_offset_um) / sheet
+
+
+def resistor(name, model, plus, minus, resistance, width_um, longest_um):
+    """A resistor as equal straight pieces in series, none longer than longest_um. The inner nets are
+    NAME_1, NAME_2 and on; the pieces are NAME, or NAMEa, NAMEb and on where there are several."""
+    pieces = 1
+    while snap(resistor_length_um(model, resistance / pieces, width_um)) > longest_um:
+        pieces += 1
+        if pieces > 26:
+            raise SizingError(f"resistor {name} needs more than 26 pieces of at most {longest_um} um")
+    length = snap(resistor_length_um(model, resistance / pieces, width_um))
+    nets = [plus] + [f"{name}_{index}" for index in range(1, pieces)] + [minus]
+    names = [name] if pieces == 1 else [name + chr(ord("a") + index) for index in range(pieces)]
+    return [{"name": piece, "model": model, "pins": {"plus": nets[index], "minus": nets[index + 1], "bulk": "vss"},
+             "w_um": snap(width_um), "l_um": length} for index, piece in enumerate(names)]
+
+
 def size_ramp(inputs, corners, work):
     """Device list and reasoning of the ramp generator."""
     missing = [name for name in ("converter", "ramp", "cascode_bias", "end_of_ramp", "apart") if name not in inputs]
@@ -127,6 +161,9 @@ def size_ramp(inputs, corners, work):
     typical = next((corner for corner in corners if corner.name == "tt"), None)
     if typical is None:
         raise SizingError("the corners name no tt")
+    for key in ("degeneration_model", "filter_model"):
+        if choice[key] not in RESISTORS:
+            raise SizingError(f"sizing inputs: {key} {choice[key]!r} is none of {', '.join(RESISTORS)}")
     steps = []
 
     def step(what, equation, value, unit, reason):
@@ -150,11 +187,15 @@ def size_ramp(inputs, corners, work):
     vdd_min = min(corner.vdd for corner in corners)
     source_vdsat = 2 / choice["source_gm_id"]
     cascode_vdsat = 2 / choice["cascode_gm_id"]
+    degeneration = choice["degeneration_v"]
     headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V", "the ramp must stay linear up to B at the lowest supply")
     needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V", "M4 and M3 in series must both stay saturated")
-    step("headroom margin", "VDD_min - B - 2 I / gm3 - 2 I / gm4",
-         headroom_margin(headroom, needed, choice["headroom_margin_v"], vdd_min), "V",
-         "what is left for the reset switch and for process spread")
+    step("headroom margin", "VDD_min - B - V_R - 2 I / gm3 - 2 I / gm4",
+         headroom_margin(headroom, needed + degeneration, choice["headroom_margin_v"], vdd_min), "V",
+         "what is left for the reset switch and for process spread once the degeneration drop V_R is taken")
+    step("source transconductance over current", "Gm / I = (gm/ID) / (1 + (gm/ID) V_R)",
+         choice["source_gm_id"] / (1 + choice["source_gm_id"] * degeneration), "1/V",
+         "a noise voltage on M4's gate moves the slope by this fraction per volt, and M4's own noise falls with it")
 
     unit_current = choice["ibias_a"] / 2
     units = round(2 * ratio)
@@ -171,33 +212,59 @@ def size_ramp(inputs, corners, work):
                          "each unit carries half the reference current")
     cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / density", unit_current / cascode_density, "um",
                           "each unit carries half the reference current")
+    reference_cascode_finger = step("M6 finger width", "W_6 = fraction W_unit",
+                                    choice["reference_cascode_fraction"] * cascode_finger, "um",
+                                    "a narrower cascode puts M5's drain a little higher than M4's, which leaves m6 a "
+                                    "margin over its saturation voltage where M5's gate-source voltage is smallest (fast, hot)")
+
+    unit_resistance = step("degeneration per unit", "R_unit = V_R / (ibias / 2)", degeneration / unit_current, "ohm",
+                           "M4, M5 and mcp are made of units and each unit's source sits V_R under vdd, so the mirror "
+                           "ratio holds")
+    bias, end = inputs["cascode_bias"], inputs["end_of_ramp"]
+    branch = step("cascode bias branch", "I_cas = (mirror fingers / 2) ibias", bias["mirror_fingers"] / 2 * choice["ibias_a"], "A",
+                  "a branch of its own, so that the ramp's displacement current through M3's gate never reaches the mirror's "
+                  "gate node, which the bias filter integrates")
+    diode_resistance = step("cascode bias resistor", "R_d = (V_R + V_shift) / I_cas", (degeneration + bias["shift_v"]) / branch,
+                            "ohm", "the same V_R over mcd's source as over M4's, so M4's drain-source voltage does not "
+                            "follow the resistors' corner, plus a shift that sets M4's margin over its saturation voltage")
+    decoupling = choice["decoupling_f"]
+    filter_resistance = step("bias filter resistor", "R_f = 1 / (2 pi f_p C_2)",
+                             1 / (2 * math.pi * choice["filter_pole_hz"] * decoupling), "ohm",
+                             "M5's noise reaches M4 only below the pole, which M4's gate capacitance lowers further, and "
+                             "the filter settles within a few microseconds of power-up")
 
     mim_side = step("ramp MIM side", "square cap_cmim", snap(mim_side_um(mim)), "um", "square, from 1.5 fF/um2 and 40 aF/um")
-    decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(choice["decoupling_f"])), "um",
-                           "holds the filtered gate of M4 against vdd")
-
-    bias, end = inputs["cascode_bias"], inputs["end_of_ramp"]
-    step("cascode bias branch", "I_cas = (mirror fingers / 2) ibias", bias["mirror_fingers"] / 2 * choice["ibias_a"], "A",
-         "a branch of its own, so that the ramp's displacement current through M3's gate never reaches the mirror's "
-         "gate node, which the bias filter integrates")
+    decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(decoupling)), "um",
+                           "holds the filtered gate of M4 against vdd, and its kT/C sets the filter's noise")
     cascode_decoupling_side = step("cascode bias decoupling side", "square cap_cmim",
                                    snap(mim_side_um(bias["decoupling_f"])), "um", "holds vcas while the ramp moves M3's drain")
 
+    model, width, longest = choice["degeneration_model"], choice["resistor_w_um"], choice["resistor_longest_um"]
     devices = [
-        mos("m5", "sg13_lv_pmos", "x5", "ibias", "vdd", "vdd", source_finger, 2, choice["source_l_um"]),
-        mos("m6", "sg13_lv_pmos", "ibias", "vcas", "x5", "vdd", cascode_finger, 2, choice["cascode_l_um"]),
-        mos("m4", "sg13_lv_pmos", "x", "vbf", "vdd", "vdd", source_finger, units, choice["source_l_um"]),
+        mos("m5", "sg13_lv_pmos", "x5", "ibias", "s5", "vdd", source_finger, 2, choice["source_l_um"]),
+        *resistor("r5", model, "vdd", "s5", unit_resistance / 2, width, longest),
+        mos("m6", "sg13_lv_pmos", "ibias", "vcas", "x5", "vdd", reference_cascode_finger, 2, choice["cascode_l_um"]),
+        mos("m4", "sg13_lv_pmos", "x", "vbf", "s4", "vdd", source_finger, units, choice["source_l_um"]),
+        *resistor("r4", model, "vdd", "s4", unit_resistance / units, width, longest),
         mos("m3", "sg13_lv_pmos", "ramp", "vcas", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
-        mos("mf", "sg13_lv_pmos", "ibias", "vss", "vbf", "vdd", choice["filter_w_um"], 1, choice["filter_l_um"]),
-        mos("mcp", "sg13_lv_pmos", "vnb", "ibias", "vdd", "vdd", source_finger, bias["mirror_fingers"], choice["source_l_um"]),
+        *resistor("rf", choice["filter_model"], "ibias", "vbf", filter_resistance, width, longest),
+        mos("mcp", "sg13_lv_pmos", "vnb", "ibias", "sc", "vdd", source_finger, bias["mirror_fingers"], choice["source_l_um"]),
+        *resistor("rc", model, "vdd", "sc", unit_resistance / bias["mirror_fingers"], width, longest),
         mos("mcn", "sg13_lv_nmos", "vnb", "vnb", "vss", "vss", bias["sink_w_um"], 1, bias["sink_l_um"]),
-        mos("mcs", "sg13_lv_nmos", "vdet", "vnb", "vss", "vss", bias["sink_w_um"], 1, bias["sink_l_um"]),
-        mos("mcl", "sg13_lv_nmos", "vcas", "vdd", "vdet", "vss", bias["shift_w_um"], 1, bias["shift_l_um"]),
-        mos("mcd", "sg13_lv_pmos", "vcas", "vcas", "vdd", "vdd", bias["diode_w_um"], 1, bias["diode_l_um"]),
-        mos("mdet", "sg13_lv_pmos", "det", "vdet", "ramp", "vdd", end["detector_w_um"], 1, end["detector_l_um"]),
+        mos("mcs", "sg13_lv_nmos", "vcas", "vnb", "vss", "vss", bias["sink_w_um"], 1, bias["sink_l_um"]),
+        *resistor("rd", model, "vdd", "sd", diode_resistance, width, longest),
+        mos("mcd", "sg13_lv_pmos", "vcas", "vcas", "sd", "vdd", bias["diode_w_um"], 1, bias["diode_l_um"]),
+        # end of the ramp: a pair compares the ramp with x5, a copy of M3's source, and switches in the dump
+        mos("mna", "sg13_lv_nmos", "det_n", "ramp", "tail", "vss", end["pair_w_um"], 1, end["pair_l_um"]),
+        mos("mnb", "sg13_lv_nmos", "load", "x5", "tail", "vss", end["pair_w_um"], 1, end["pair_l_um"]),
+        mos("mnt", "sg13_lv_nmos", "tail", "vnb", "vss", "vss", end["tail_w_um"], 1, end["tail_l_um"]),
+        mos("mpa", "sg13_lv_pmos", "load", "load", "vdd", "vdd", end["load_w_um"], 1, end["load_l_um"]),
+        mos("mpb", "sg13_lv_pmos", "det_n", "load", "vdd", "vdd", end["mirror_w_um"], 1, end["mirror_l_um"]),
+        mos("mdp", "sg13_lv_pmos", "det", "det_n", "vdd", "vdd", end["stage_w_um"], 1, end["stage_l_um"]),
         mos("mdk", "sg13_lv_nmos", "det", "vnb", "vss", "vss", end["sink_w_um"], 1, end["sink_l_um"]),
-        # det sits behind nanoamperes, so the reset phase pulls it low and every ramp starts with the dump off
-        mos("mdr", "sg13_lv_nmos", "det", "start_b", "vss", "vss", end["reset_w_um"], 1, end["reset_l_um"]),
+        # mpb's few nA would take hundreds of ns to lift det_n after a dump, so every reset phase clears both nodes
+        mos("mdc", "sg13_lv_pmos", "det_n", "start", "vdd", "vdd", end["clear_w_um"], 1, end["clear_l_um"]),
+        mos("mdr", "sg13_lv_nmos", "det", "start_b", "vss", "vss", end["clear_w_um"], 1, end["clear_l_um"]),
         mos("msw", "sg13_lv_nmos", "dump", "det", "vss", "vss", end["switch_w_um"], 1, end["switch_l_um"]),
         # the dump device is a copy of the cascode, so the cascode's source sits where it does in reset
         mos("mdump", "sg13_lv_pmos", "dump", "vcas", "x", "vdd", cascode_finger, units, choice["cascode_l_um"]),
@@ -239,6 +306,8 @@ def check(record, source="sizing result"):
     if not isinstance(record["devices"], list) or not record["devices"]:
         raise SizingError(f"{source}: devices must be a list with at least one device")
 
+    # Rhi.a and Rppd.a, the narrowest bodies
+    narrowest_resistor_um = 0.5
     names = set()
     for index, device in enumerate(record["devices"]):
         label = device.get("name", f"number {index + 1}") if isinstance(device, dict) else f"number {index + 1}"
@@ -251,11 +320,18 @@ def check(record, source="sizing result"):
             if set(device["pins"]) != set(terminals) or not all(isinstance(net, str) for net in device["pins"].values()):
                 raise SizingError(f"{source}: device {label} needs pins {', '.join(terminals)}, each on a net name")
             sizes = [float(device["w_um"]), float(device["l_um"])]
-            fingers = device["ng"] if device["model"] != "cap_cmim" else 1
+            fingers = device["ng"] if device["model"].startswith("sg13_lv_") else 1
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise SizingError(f"{source}: device {label} has a missing or garbled entry {error}") from None
-        if not all(size > 0 for size in sizes) or isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        if (not all(math.isfinite(size) and size > 0 for size in sizes) or isinstance(fingers, bool)
+                or not isinstance(fingers, int) or fingers < 1):
             raise SizingError(f"{source}: device {label} has a size out of range")
+        if device["model"] in RESISTORS:
+            if "ng" in device:
+                raise SizingError(f"{source}: resistor {label} has fingers, but a resistor is one straight body")
+            if sizes[0] < narrowest_resistor_um:
+                raise SizingError(f"{source}: resistor {label} is {sizes[0]:g} um wide, under the {narrowest_resistor_um} um "
+                                  f"of Rhi.a")
         if label in names:
             raise SizingError(f"{source}: device name {label} appears twice")
         names.add(label)

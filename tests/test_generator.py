@@ -1,5 +1,6 @@
 """Limits and placements of the layout generator."""
 
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -9,8 +10,8 @@ from laygo2.object.database import Design
 
 from fracdelay_sizer.layout import LayoutError, generator, load_kit
 from fracdelay_sizer.layout.gds import write_gds
-from fracdelay_sizer.layout.generator import (MIN_FINGER, Access, Capacitor, Device, Floorplan, Row, Slab, Transistor,
-                                              check_ties)
+from fracdelay_sizer.layout.generator import (MIN_FINGER, Access, Capacitor, Device, Floorplan, Resistor, Row, Slab,
+                                              Transistor, check_ties)
 from fracdelay_sizer.layout.rules import rule
 from fracdelay_sizer.layout.technology import LIBRARY, TRACK, VIA_PAD_LENGTH, load_grids, load_templates
 from layout_nets import read_nets
@@ -49,10 +50,10 @@ def generated(kit, name, folder):
 @pytest.fixture(scope="module")
 def cells(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    return {name: generated(kit, name, folder) for name in ("inverter", "pair")}
+    return {name: generated(kit, name, folder) for name in ("inverter", "pair", "degenerated")}
 
 
-@pytest.fixture(params=["inverter", "pair"])
+@pytest.fixture(params=["inverter", "pair", "degenerated"])
 def cell(request, cells):
     return cells[request.param]
 
@@ -286,3 +287,63 @@ def test_shield_stays_within_the_plates_height(cells):
     for layer in ("Metal5", "TopVia1", "TopMetal1"):
         found = (shapes(pair, layer) & gap).bbox()
         assert not found.empty() and bottom <= found.bottom and found.top <= top, layer
+
+
+# Resistors
+
+def test_resistor_pads_are_on_their_nets(cells):
+    degenerated = cells["degenerated"]
+    nets = metal1_of_nets(degenerated)
+    assert len(degenerated.floorplan.resistors) == 3
+    for unit in degenerated.floorplan.resistors:
+        pads = sorted(strips_of(degenerated, unit), key=lambda pad: pad.bbox().bottom)
+        found = [[net for net, metal in nets.items() if metal.interacting(db.Region(pad)).count()] for pad in pads]
+        assert found == [[unit.device.pins["plus"]], [unit.device.pins["minus"]]], unit.device.name
+
+
+def test_resistors_lie_in_the_substrate_under_its_tap(cells):
+    degenerated = cells["degenerated"]
+    bodies = shapes(degenerated, "PolyRes")
+    assert bodies.count() == 3
+    assert (bodies & shapes(degenerated, "NWell")).is_empty()
+    taps = [tap.bbox() for tap in (shapes(degenerated, "Activ") & shapes(degenerated, "pSD")).each()]
+    tap = min(taps, key=lambda box: box.bottom)
+    assert tap.bottom > bodies.bbox().top and tap.left <= bodies.bbox().left and bodies.bbox().right <= tap.right
+
+
+def resistor(kit, kind, width_um):
+    device = Device("r1", kind, {"plus": "a", "minus": "b", "bulk": "vss"}, width_um, 2.0)
+    return Resistor(device, load_templates(kit))
+
+
+@pytest.mark.parametrize("kind, narrowest", [("rhigh", "Rhi_a"), ("rppd", "Rppd_a")])
+def test_resistor_at_the_narrowest_width_is_taken(kit, kind, narrowest):
+    unit = resistor(kit, kind, rule(narrowest) / 1000)
+    assert unit.body[2] - unit.body[0] == rule(narrowest)
+    assert unit.pads[0][3] < unit.body[1] and unit.body[3] < unit.pads[1][1]
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "rppd"])
+def test_resistor_under_the_narrowest_width_is_refused(kit, kind):
+    with pytest.raises(LayoutError, match="r1: a resistor of 495 nm is narrower than 500 nm"):
+        resistor(kit, kind, 0.495)
+
+
+def test_model_without_a_drawing_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setitem(generator.sizing.MODELS, "rsil", ("plus", "minus", "bulk"))
+    record = json.loads((CASES / "degenerated.json").read_text())
+    record["devices"][1]["model"] = "rsil"
+    path = tmp_path / "degenerated.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LayoutError, match="degenerated: the layout generator draws no rsil"):
+        generator.read_sizing(path, "degenerated")
+
+
+def test_resistor_off_the_substrate_net_is_refused(kit):
+    ports, devices, apart = generator.read_sizing(CASES / "degenerated.json", "degenerated")
+    for device in devices:
+        if device.kind == "rhigh":
+            device.pins["bulk"] = "vdd"
+            break
+    with pytest.raises(LayoutError, match=r"bulks and the nMOS bulks must share one net, not \['vdd', 'vss'\]"):
+        Floorplan(kit, ports, devices, apart)

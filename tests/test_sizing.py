@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import subprocess
 import sys
 
@@ -48,6 +49,12 @@ def test_first_cut_against_hand_values(record):
     assert step(record, "headroom at the lowest supply") == pytest.approx(1.14 - 0.69375)
     assert step(record, "saturation voltages") == pytest.approx(2 / 14 + 2 / 25)
     assert step(record, "cascode bias branch") == pytest.approx(0.5e-6)
+    # 14 / (1 + 14 * 0.07) = 7.0707; 0.07 V / 0.5 uA = 140 kOhm; (0.07 + 0.025) V / 0.5 uA = 190 kOhm
+    assert step(record, "source transconductance over current") == pytest.approx(7.0707, rel=1e-4)
+    assert step(record, "degeneration per unit") == pytest.approx(140e3)
+    assert step(record, "cascode bias resistor") == pytest.approx(190e3)
+    # 1 / (2 pi 150 kHz 4 pF) = 265.26 kOhm
+    assert step(record, "bias filter resistor") == pytest.approx(265.26e3, rel=1e-4)
 
 
 def test_devices_sit_on_the_grid(record):
@@ -61,16 +68,72 @@ def test_mirror_units(record):
     devices = {device["name"]: device for device in record["devices"]}
     assert devices["m4"]["ng"] == 7 and devices["m5"]["ng"] == 2
     assert devices["m4"]["w_um"] / 7 == pytest.approx(devices["m5"]["w_um"] / 2)
-    assert devices["m3"]["w_um"] / 7 == pytest.approx(devices["m6"]["w_um"] / 2)
+    assert devices["mcp"]["w_um"] == pytest.approx(devices["m5"]["w_um"] / 2)
+    assert devices["m6"]["w_um"] / 2 == pytest.approx(0.75 * devices["m3"]["w_um"] / 7, abs=0.011)
+
+
+def series(record, name):
+    """Kit resistance of a resistor drawn as pieces, at the typical sheet."""
+    pieces = [device for device in record["devices"] if device["model"] in sizing.RESISTORS
+              and re.fullmatch(rf"{name}[a-z]?", device["name"])]
+    assert pieces, name
+    total = 0.0
+    for device in pieces:
+        sheet, offset, ends = sizing.RESISTORS[device["model"]]
+        total += sheet * device["l_um"] / (device["w_um"] + offset) + 2 * ends / device["w_um"]
+    return total
+
+
+def test_degeneration_holds_the_mirror_ratio(record):
+    # every unit drops the same V_R, so R4 : R5 : Rc = 1/7 : 1/2 : 1 of 140 kOhm, within the 10 nm length grid
+    assert series(record, "r4") == pytest.approx(140e3 / 7, rel=2e-3)
+    assert series(record, "r5") == pytest.approx(140e3 / 2, rel=2e-3)
+    assert series(record, "rc") == pytest.approx(140e3, rel=2e-3)
+    assert series(record, "rd") == pytest.approx(190e3, rel=2e-3)
+    assert series(record, "rf") == pytest.approx(265.26e3, rel=2e-3)
+
+
+def test_resistor_pieces_chain_from_plus_to_minus():
+    pieces = sizing.resistor("rx", "rhigh", "top", "bottom", 400e3, 0.5, 40.0)
+    assert [piece["name"] for piece in pieces] == ["rxa", "rxb", "rxc", "rxd"]
+    assert [(piece["pins"]["plus"], piece["pins"]["minus"]) for piece in pieces] == [
+        ("top", "rx_1"), ("rx_1", "rx_2"), ("rx_2", "rx_3"), ("rx_3", "bottom")]
+    assert all(piece["l_um"] <= 40.0 for piece in pieces)
+    # 100 kOhm a piece: (100e3 - 2 * 160) * 0.42 / 1360 = 30.78 um
+    assert pieces[0]["l_um"] == pytest.approx(30.78, abs=0.01)
+
+
+@pytest.mark.parametrize("longest, count", [(30.78, 4), (30.77, 5)])
+def test_resistor_piece_count_either_side_of_the_longest_piece(longest, count):
+    assert len(sizing.resistor("rx", "rhigh", "top", "bottom", 400e3, 0.5, longest)) == count
+
+
+def test_resistor_of_too_many_pieces_fails():
+    with pytest.raises(sizing.SizingError, match="more than 26 pieces"):
+        sizing.resistor("rx", "rhigh", "top", "bottom", 10e6, 0.5, 40.0)
+
+
+def test_resistor_shorter_than_its_ends_fails():
+    with pytest.raises(sizing.SizingError, match="shorter than its two ends"):
+        sizing.resistor("rx", "rhigh", "top", "bottom", 300.0, 0.5, 40.0)
+
+
+def test_unknown_resistor_model_fails(tmp_path, inputs, corners, monkeypatch):
+    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
+    inputs["ramp"]["degeneration_model"] = "nokit_poly"
+    with pytest.raises(sizing.SizingError, match="degeneration_model 'nokit_poly'"):
+        sizing.size_ramp(inputs, corners, tmp_path)
 
 
 def test_cascode_gate_has_its_own_branch(record):
     devices = {device["name"]: device for device in record["devices"]}
     # the mirror's gate node feeds the bias filter and must not carry the cascode's gate
     assert devices["m3"]["pins"]["g"] == devices["m6"]["pins"]["g"] == "vcas"
-    assert devices["m5"]["pins"]["g"] == devices["mf"]["pins"]["d"] == "ibias"
-    assert {"m3", "m6", "mcd", "mcl", "mdump"} >= {name for name, device in devices.items()
+    assert devices["m5"]["pins"]["g"] == devices["rfa"]["pins"]["plus"] == "ibias"
+    assert {"m3", "m6", "mcd", "mcs", "mdump"} >= {name for name, device in devices.items()
                                                    if "vcas" in device["pins"].values() and device["model"] != "cap_cmim"}
+    # mcd hangs from rd as M4 hangs from r4, so M4's drain-source voltage does not follow the resistors
+    assert devices["mcd"]["pins"]["s"] == "sd" and devices["m4"]["pins"]["s"] == "s4"
     assert devices["c3"]["pins"] == {"plus": "vcas", "minus": "vdd"}
 
 
@@ -80,13 +143,15 @@ def test_dump_is_a_copy_of_the_cascode(record):
     assert (dump["w_um"], dump["l_um"], dump["ng"]) == (cascode["w_um"], cascode["l_um"], cascode["ng"])
     assert dump["pins"] == {"d": "dump", "g": "vcas", "s": "x", "b": "vdd"}
     assert devices["msw"]["pins"] == {"d": "dump", "g": "det", "s": "vss", "b": "vss"}
-    assert devices["mdet"]["pins"] == {"d": "det", "g": "vdet", "s": "ramp", "b": "vdd"}
 
 
-def test_detector_is_cleared_in_every_reset(record):
+def test_ramp_reaches_the_detector_only_on_a_gate(record):
+    # a source or drain on the ramp would draw current from it before B
+    for device in record["devices"]:
+        if device["model"].startswith("sg13_lv_") and device["name"] != "m3":
+            assert "ramp" not in (device["pins"]["s"], device["pins"]["d"]) or device["name"] == "m2", device["name"]
     devices = {device["name"]: device for device in record["devices"]}
-    assert devices["mdr"]["pins"] == {"d": "det", "g": "start_b", "s": "vss", "b": "vss"}
-    assert devices["m2"]["pins"]["g"] == "start_b"
+    assert devices["mna"]["pins"]["g"] == "ramp" and devices["mnb"]["pins"]["g"] == "x5"
 
 
 def test_start_has_no_signal_neighbours(record):
@@ -95,7 +160,8 @@ def test_start_has_no_signal_neighbours(record):
     for net in nets - {"start", "start_b", "vdd", "vss"}:
         assert frozenset(("start", net)) in apart and frozenset(("start_b", net)) in apart, net
     assert frozenset(("start", "start_b")) not in apart
-    for pair in (("vbf", "x"), ("vbf", "dump"), ("vbf", "det"), ("det", "dump"), ("det", "vdet"), ("ramp", "ibias")):
+    for pair in (("vbf", "x"), ("vbf", "dump"), ("vbf", "det"), ("vbf", "det_n"), ("det", "dump"), ("ramp", "ibias"),
+                 ("ramp", "det_n")):
         assert frozenset(pair) in apart, pair
 
 
@@ -177,8 +243,8 @@ def test_size_command_without_pdk_fails(no_pdk, tmp_path):
     assert "PDK_ROOT" in result.stderr
 
 
-# Headroom: 1.14 V - B - 2/14 - 2/25 = 0.2233929 V at gm/ID 14 and 25
-HEADROOM_MARGIN_V = 1.14 - 0.69375 - 2 / 14 - 2 / 25
+# Headroom: 1.14 V - B - 0.07 - 2/14 - 2/25 = 0.1533929 V at gm/ID 14 and 25 with 70 mV of degeneration
+HEADROOM_MARGIN_V = 1.14 - 0.69375 - 0.07 - 2 / 14 - 2 / 25
 
 
 @pytest.mark.parametrize("required, short", [(HEADROOM_MARGIN_V + 1e-3, True), (HEADROOM_MARGIN_V - 1e-3, False)])
@@ -186,7 +252,7 @@ def test_headroom_margin_either_side_of_its_limit(tmp_path, inputs, corners, mon
     monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
     inputs["ramp"]["headroom_margin_v"] = required
     if short:
-        with pytest.raises(sizing.SizingError, match="headroom margin 0.2234 V is below"):
+        with pytest.raises(sizing.SizingError, match="headroom margin 0.1534 V is below"):
             sizing.size_ramp(inputs, corners, tmp_path)
     else:
         record = sizing.size_ramp(inputs, corners, tmp_path)
@@ -320,6 +386,57 @@ def test_garbled_device_or_field_fails(tmp_path, record, message):
 def test_garbled_apart_fails(tmp_path, apart):
     with pytest.raises(sizing.SizingError, match="apart must be a list of pairs of two different net names"):
         sizing.read(written(tmp_path, dict(SMALL, apart=apart)))
+
+
+RESISTOR = {"name": "r1", "model": "rhigh", "pins": {"plus": "a", "minus": "b", "bulk": "vss"}, "w_um": 0.5,
+            "l_um": 23.7}
+
+
+def with_resistor(**change):
+    record = copy.deepcopy(SMALL)
+    record["devices"].append(dict(copy.deepcopy(RESISTOR), **change))
+    return record
+
+
+def test_resistor_terminals_in_netlist_order():
+    assert sizing.MODELS["rhigh"] == ("plus", "minus", "bulk")
+
+
+def test_resistor_at_the_narrowest_width_is_read_back(tmp_path):
+    # Rhi.a, as the layout generator keeps it
+    from fracdelay_sizer.layout.rules import RULES
+    record = with_resistor(w_um=RULES["Rhi_a"])
+    assert sizing.read(written(tmp_path, record), "pair") == record
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda device: device["pins"].pop("bulk"), "device r1 needs pins plus, minus, bulk"),
+    (lambda device: device["pins"].update(b="vss"), "device r1 needs pins plus, minus, bulk"),
+    (lambda device: device.update(w_um=0.49), "resistor r1 is 0.49 um wide, under the 0.5 um of Rhi.a"),
+    (lambda device: device.update(l_um=0.0), "device r1 has a size out of range"),
+    (lambda device: device.update(l_um=-23.7), "device r1 has a size out of range"),
+    (lambda device: device.update(l_um=float("inf")), "device r1 has a size out of range"),
+    (lambda device: device.pop("l_um"), "device r1 has a missing or garbled entry 'l_um'"),
+    (lambda device: device.update(ng=2), "resistor r1 has fingers"),
+])
+def test_garbled_resistor_fails(tmp_path, change, message):
+    record = with_resistor()
+    change(record["devices"][-1])
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.read(written(tmp_path, record))
+
+
+def test_inner_nets_of_a_resistor_by_name():
+    devices = [{"pins": {"plus": "a", "minus": "rx_1"}}, {"pins": {"plus": "rx_1", "minus": "rx_2"}},
+               {"pins": {"plus": "rx_2", "minus": "b"}}, {"pins": {"plus": "rxy_1", "minus": "q"}}]
+    rules = {"switching": [], "supplies": [], "quiet": {"q": ["rx_*", "a"]}}
+    assert sizing.apart_pairs(devices, rules) == [["q", "rx_1"], ["q", "rx_2"], ["q", "a"]]
+
+
+def test_inner_nets_of_a_resistor_without_pieces_fail():
+    devices = [{"pins": {"plus": "a", "minus": "q"}}]
+    with pytest.raises(sizing.SizingError, match="names rx_\\*, which no device connects to"):
+        sizing.apart_pairs(devices, {"switching": [], "supplies": [], "quiet": {"q": ["rx_*"]}})
 
 
 def test_apart_pairs_from_the_inputs(inputs):

@@ -21,7 +21,9 @@ RECORD = {
     "devices": [
         {"name": "m1", "model": "sg13_lv_nmos", "pins": {"d": "a", "g": "b", "s": "vss", "b": "vss"},
          "w_um": 2.0, "l_um": 0.13, "ng": 2},
-        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "a", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0}],
+        {"name": "c1", "model": "cap_cmim", "pins": {"plus": "a", "minus": "vss"}, "w_um": 5.0, "l_um": 5.0},
+        {"name": "r4", "model": "rhigh", "pins": {"plus": "vdd", "minus": "s4", "bulk": "vss"}, "w_um": 3.26,
+         "l_um": 23.7}],
 }
 
 
@@ -30,6 +32,7 @@ def test_table_lists_every_step_and_device():
     assert "| ramp current | I = N ibias | 3.5 uA | the mirror |" in text
     assert "| m1 | sg13_lv_nmos | d a, g b, s vss, b vss | 2.00 | 0.13 | 2 |" in text
     assert "| c1 | cap_cmim | plus a, minus vss | 5.00 | 5.00 | 1 |" in text
+    assert "| r4 | rhigh | plus vdd, minus s4, bulk vss | 3.26 | 23.70 | 1 |" in text
     assert text.startswith("# Sizing of pair\n")
 
 

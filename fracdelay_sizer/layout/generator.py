@@ -16,7 +16,7 @@ from .rules import GRID, nm, rule, snap_up
 from .technology import (GATE_POLY_PAD, LIBRARY, TRACK, VIA1_M1_PAD, VIA_PAD_LENGTH, drawing, load_grids,
                          load_templates)
 
-MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rhigh": "rhigh", "rppd": "rppd"}
 
 poly_to_activ = rule("Gat_d")
 contact = rule("Cnt_a")
@@ -33,6 +33,7 @@ top_metal1_space = rule("TM1_b")
 nbulay_width = rule("NBL_a")
 well_tie_reach = rule("LU_a")
 substrate_tie_reach = rule("LU_b")
+narrowest_resistor = {"rhigh": rule("Rhi_a"), "rppd": rule("Rppd_a")}
 
 # Gate track to the top of Activ
 GATE_BAR_HEIGHT = VIA1_M1_PAD[1]
@@ -79,7 +80,8 @@ class Access:
 
 @dataclass
 class Slab:
-    """A strip across the cell (a transistor row or a tap) stacked on the ones below."""
+    """A strip across the cell (a transistor row, a resistor row or a tap) stacked on the ones below.
+    A resistor row has no polarity."""
 
     polarity: str
     in_well: bool
@@ -93,8 +95,11 @@ def read_sizing(path, cell):
     """(ports, [Device], apart) from a sizing result. apart holds the pairs of nets whose wires must not
     run side by side."""
     record = sizing.read(path, cell)
+    unknown = sorted({entry["model"] for entry in record["devices"]} - MODELS.keys())
+    if unknown:
+        raise LayoutError(f"{cell}: the layout generator draws no {', '.join(unknown)}")
     devices = [Device(entry["name"], MODELS[entry["model"]], dict(entry["pins"]), float(entry["w_um"]),
-                      float(entry["l_um"]), entry["ng"] if entry["model"] != "cap_cmim" else 1)
+                      float(entry["l_um"]), entry["ng"] if entry["model"].startswith("sg13_lv_") else 1)
                for entry in record["devices"]]
     return record["ports"], devices, [tuple(pair) for pair in record.get("apart", [])]
 
@@ -196,6 +201,52 @@ class Transistor:
         return accesses
 
 
+class Resistor:
+    """A straight rhigh or rppd standing on its plus pad, with a Metal2 bus at each end: plus on the row's
+    track, minus on the first track above the minus pad."""
+
+    def __init__(self, device, templates):
+        self.device = device
+        narrowest = narrowest_resistor[device.kind]
+        if nm(device.w_um) < narrowest:
+            raise LayoutError(f"{device.name}: a resistor of {nm(device.w_um)} nm is narrower than {narrowest} nm")
+        self.template = templates[device.kind]
+        self.params = {"w": length(nm(device.w_um)), "l": length(nm(device.l_um))}
+        pins = self.template.pins(self.params)
+        self.body = pins_by_prefix(pins, "body")[0]
+        self.pads = sorted(pins_by_prefix(pins, "pad"), key=lambda pad: pad[1])
+        if len(self.pads) != 2:
+            raise LayoutError(f"{device.name}: the {device.kind} PCell drew {len(self.pads)} Metal1 pads, not 2")
+        self.implant = []
+        self.tracks = max(math.ceil((self.body[2] - self.body[0]) / TRACK), 2) + 1
+        plus, minus = ((y0 + y1) // 2 for _, y0, _, y1 in self.pads)
+        self.rise = math.ceil((minus - plus) / TRACK)
+
+    def build(self, design, grids, templates, first, track):
+        """Places the resistor with its body's left edge on track first and its plus pad on track."""
+        placement, routing_12, routing_23 = grids["placement"], grids["routing_12"], grids["routing_23"]
+        last = first + self.tracks - 1
+        plus_pad, minus_pad = self.pads
+        origin_x = first * TRACK - self.body[0]
+        origin_y = track * TRACK - (plus_pad[1] + plus_pad[3]) // 2
+        instance = self.template.generate(name=self.device.name, params=self.params)
+        design.place(instance, placement, mn=[origin_x // GRID, origin_y // GRID])
+
+        # The minus pad lies between tracks, so its Metal1 goes on up to the next one.
+        minus_track = track + self.rise
+        design.append(Rect(xy=[[origin_x + minus_pad[0], origin_y + minus_pad[1]],
+                               [origin_x + minus_pad[2], minus_track * TRACK + VIA1_M1_PAD[1] // 2]],
+                           layer=drawing("Metal1")))
+
+        x = origin_x + (plus_pad[0] + plus_pad[2]) // 2
+        accesses = []
+        for terminal, row in (("plus", track), ("minus", minus_track)):
+            design.via(routing_12, mn=[x // GRID, row])
+            design.route(routing_23, mn=[[first, row], [last, row]])
+            accesses.append(Access(self.device.pins[terminal], first, last, row))
+        return accesses
+
+
 class Row:
     def __init__(self, units):
         self.units = units
@@ -203,8 +254,8 @@ class Row:
     def tracks(self):
         return sum(unit.tracks for unit in self.units) + len(self.units) - 1
 
-    def build(self, design, grids, templates, gate_track):
-        accesses, implants, first = [], [], 1
+    def build(self, design, grids, templates, gate_track, first=1):
+        accesses, implants = [], []
         for unit in self.units:
             accesses += unit.build(design, grids, templates, first, gate_track)
             origin = np.tile(design.instances[unit.device.name].xy, 2)
@@ -330,7 +381,9 @@ def spacing_pairs(lower, upper):
     pairs = [("Activ", "Activ", "Act_b"), ("GatPoly", "GatPoly", "Gat_b"), ("GatPoly", "Activ", "Gat_d"),
              ("Activ", "GatPoly", "Gat_d"), ("Cont", "Cont", "Cnt_b"), ("Cont", "GatPoly", "Cnt_f"),
              ("GatPoly", "Cont", "Cnt_f"), ("Cont", "Activ", "Cnt_e"), ("Activ", "Cont", "Cnt_e"),
-             ("Metal1", "Metal1", "M1_b"), ("Metal2", "Metal2", "Mn_b"), ("pSD", "pSD", "pSD_b")]
+             ("Metal1", "Metal1", "M1_b"), ("Metal2", "Metal2", "Mn_b"), ("pSD", "pSD", "pSD_b"),
+             ("SalBlock", "Activ", "Sal_d"), ("Activ", "SalBlock", "Sal_d"), ("SalBlock", "GatPoly", "Sal_d"),
+             ("GatPoly", "SalBlock", "Sal_d"), ("EXTBlock", "pSD", "EXTB_c"), ("pSD", "EXTBlock", "EXTB_c")]
 
     # Implant, buried layer and well of one slab against the Activ and gates of the other
     for source, target in ((lower, upper), (upper, lower)):
@@ -345,7 +398,7 @@ def spacing_pairs(lower, upper):
 
 def check_ties(placed):
     """Every transistor row must lie within the latch-up reach of a tap strip of its own well."""
-    for row in (slab for slab in placed if not slab.tap):
+    for row in (slab for slab in placed if not slab.tap and slab.polarity):
         reach = well_tie_reach if row.in_well else substrate_tie_reach
         bottom, top = (row.anchor * TRACK + row.profile["Activ"][index] for index in (1, 3))
         distances = []
@@ -357,9 +410,10 @@ def check_ties(placed):
 
 
 class Floorplan:
-    """pMOS rows in one n-well with an ntap1 strip above each, nMOS rows over a ptap1 strip, the MIM
-    capacitors side by side on top, and a channel of Metal4 trunks between the nMOS and pMOS rows,
-    one for each net. Every bus and via stack reaches its net's trunk on a vertical Metal3 wire.
+    """pMOS rows in one n-well with an ntap1 strip above each, nMOS rows over a ptap1 strip, rows of
+    resistors under that strip, the MIM capacitors side by side on top, and a channel of Metal4 trunks
+    between the nMOS and pMOS rows, one for each net. Every bus and via stack reaches its net's trunk on
+    a vertical Metal3 wire.
 
     Nets of an apart pair get no neighbouring trunks or buses, no Metal3 wires beside each other on
     neighbouring tracks, and a TopMetal1 shield on a supply between their capacitors' top plates."""
@@ -373,10 +427,19 @@ class Floorplan:
         self.nmos = [Transistor(device, self.templates) for device in devices if device.kind == "nmos"]
         self.pmos = [Transistor(device, self.templates) for device in devices if device.kind == "pmos"]
         self.caps = [Capacitor(device, self.templates) for device in devices if device.kind == "cmim"]
+        self.resistors = [Resistor(device, self.templates) for device in devices if device.kind in narrowest_resistor]
         if not self.nmos and not self.pmos:
             raise LayoutError("the layout needs at least one transistor")
         self.substrate = self.bulk_net(self.nmos, "nMOS")
         self.well = self.bulk_net(self.pmos, "pMOS")
+
+        # Resistors lie in the substrate under the ptap1 strip, so it is their bulk.
+        bulks = {unit.device.pins["bulk"] for unit in self.resistors} | {self.substrate} - {None}
+        if len(bulks) > 1:
+            raise LayoutError(f"the resistors lie in the substrate, so their bulks and the nMOS bulks must share "
+                              f"one net, not {sorted(bulks)}")
+        self.substrate = next(iter(bulks), None)
+
         for unit in self.nmos + self.pmos:
             unit.order_buses(self.kept_apart)
 
@@ -387,7 +450,7 @@ class Floorplan:
         self.shields = [self.shield(left, right) for left, right in zip(self.caps, self.caps[1:])]
         self.cap_gaps = [shield.gap() if shield else cap_gap for shield in self.shields]
         cap_width = sum(cap.width for cap in self.caps) + sum(self.cap_gaps)
-        widest = max(unit.tracks for unit in self.nmos + self.pmos)
+        widest = max(unit.tracks for unit in self.nmos + self.pmos + self.resistors)
         self.tracks = max(math.ceil((cap_width - 2 * TAP_OVERHANG) / TRACK) + 1, widest + 2)
 
         # ntap1 draws nBuLay beyond its Activ, which must still be NBL_a wide.
@@ -434,15 +497,17 @@ class Floorplan:
     def slabs(self):
         grids, templates = self.grids, self.templates
 
-        def row_slab(row, polarity, in_well):
-            return Slab(polarity, in_well, False, lambda design, track: row.build(design, grids, templates, track))
+        def row_slab(row, polarity, in_well, first=1):
+            return Slab(polarity, in_well, False,
+                        lambda design, track: row.build(design, grids, templates, track, first))
 
         def tap_slab(cellname, net, polarity, in_well):
             tap = Tap(cellname, net, self.tracks, self.tap_height, templates)
             return Slab(polarity, in_well, True, lambda design, track: tap.build(design, grids, track))
 
-        lower = []
-        if self.nmos:
+        # Resistor rows end at the right, so that their wires up to the channel miss the nMOS rows' own.
+        lower = [row_slab(row, None, False, self.tracks - 1 - row.tracks()) for row in self.pack(self.resistors)]
+        if self.nmos or self.resistors:
             lower.append(tap_slab("ptap1", self.substrate, "p", False))
             lower += [row_slab(row, "n", False) for row in self.pack(self.nmos)]
         upper = []
@@ -478,7 +543,7 @@ class Floorplan:
 
     def draw(self, cell):
         nets = {unit.device.pins[terminal] for unit in self.nmos + self.pmos for terminal in "sdg"}
-        nets |= {cap.device.pins[plate] for cap in self.caps for plate in ("plus", "minus")}
+        nets |= {unit.device.pins[plate] for unit in self.caps + self.resistors for plate in ("plus", "minus")}
         nets |= {net for net in (self.substrate, self.well) if net}
         missing = [port for port in self.ports if port not in nets]
         if missing:

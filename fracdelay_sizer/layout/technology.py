@@ -41,6 +41,7 @@ GATE_M1_PAD = (contact + 2 * metal1_endcap_over_contact, contact)
 
 MOS_CELLS = ("nmos", "pmos")
 TAP_CELLS = ("ptap1", "ntap1")
+RESISTOR_CELLS = ("rhigh", "rppd")
 
 
 def box(width, height):
@@ -109,6 +110,8 @@ def load_templates(kit):
         add(pcell_template(kit, cellname, lambda params: {"activ": "Activ", "sd": "Metal1", "g": "GatPoly",
                                                           "implant": "pSD"}))
     add(pcell_template(kit, "cmim", lambda params: {"plus": "TopMetal1", "minus": "Metal5"}))
+    for cellname in RESISTOR_CELLS:
+        add(pcell_template(kit, cellname, lambda params: {"pad": "Metal1", "body": "PolyRes"}))
     for cellname in TAP_CELLS:
         add(pcell_template(kit, cellname, lambda params: {"tap": "Metal1"}))
     add(pcell_template(kit, "via_stack", lambda params: {"bottom": params["b_layer"], "top": params["t_layer"]}))
