@@ -330,8 +330,9 @@ def check(record, source="sizing result"):
             if "ng" in device:
                 raise SizingError(f"{source}: resistor {label} has fingers, but a resistor is one straight body")
             if sizes[0] < narrowest_resistor_um:
+                rule = "Rhi.a" if device["model"] == "rhigh" else "Rppd.a"
                 raise SizingError(f"{source}: resistor {label} is {sizes[0]:g} um wide, under the {narrowest_resistor_um} um "
-                                  f"of Rhi.a")
+                                  f"of {rule}")
         if label in names:
             raise SizingError(f"{source}: device name {label} appears twice")
         names.add(label)

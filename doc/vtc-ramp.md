@@ -1,91 +1,112 @@
 # Ramp generator, vtc_ramp
 
-The ramp generator charges a MIM capacitor from a cascoded pMOS current source while START is high and holds it at ground while START is low. It follows the PPM ADC paper, Section III-A, with three changes that are explained below: the paper's series switch is left out, the cascode's gate has a bias branch of its own, and near the top of the ramp the source's current is steered to ground. The sizes are a first cut, computed by `make size` from the paper's equations and one probe sweep of the kit's pMOS at tt, and the gm/ID tables will replace that probe.
+The ramp generator charges a MIM capacitor from a cascoded pMOS current source while START is high and holds it at ground while START is low. It follows the PPM ADC paper, Section III-A, with four changes that are explained below: the paper's series switch is left out, the current mirror has source resistors and a resistor filter that hold the ramp's noise within its share of the budget, the cascode's gate has a bias branch of its own, and near the top of the ramp the source's current is steered to ground. The sizes are computed by `make size` from the paper's equations, one probe sweep of the kit's pMOS at tt and the design choices of sizing/vtc.toml, and the gm/ID tables will replace that probe.
 
 ## Circuit
 
 | Device | Connection | Role |
 |---|---|---|
-| m5 | source vdd, gate ibias, drain x5 | reference device, two unit fingers |
-| m6 | source x5, gate vcas, drain ibias | reference cascode, two unit fingers |
-| m4 | source vdd, gate vbf, drain x | current source, 2N unit fingers of m5 |
-| m3 | source x, gate vcas, drain ramp | cascode, 2N unit fingers of m6 |
-| mf | between ibias and vbf, gate vss | bias filter, a long pMOS in triode |
-| c2 | vbf to vdd | decoupling of the filtered gate, 2 pF |
-| mcp | source vdd, gate ibias, drain vnb | copies half of ibias into the cascode bias branch |
-| mcn, mcs | vnb diode, and its mirror sinking from vdet | nMOS mirror of the branch current |
-| mcd | diode from vdd to vcas | sets the cascode's gate, and with it M4's drain-source voltage |
-| mcl | from vcas to vdet, gate vdd | nMOS in triode, puts vdet 80 to 160 mV under vcas |
+| m5, r5 | r5 from vdd to s5, m5 from s5 to x5, gate ibias | reference device, two unit fingers over their source resistor |
+| m6 | source x5, gate vcas, drain ibias | reference cascode, a narrower copy of two cascode fingers |
+| m4, r4 | r4 from vdd to s4, m4 from s4 to x, gate vbf | current source, 2N unit fingers of m5 over their source resistor |
+| m3 | source x, gate vcas, drain ramp | cascode, 2N unit fingers |
+| rf | from ibias to vbf | bias filter, an rhigh resistor in pieces |
+| c2 | vbf to vdd | filter capacitor, 4 pF |
+| mcp, rc | rc from vdd to sc, mcp from sc to vnb, gate ibias | copies half of ibias into the cascode bias branch |
+| mcn, mcs | vnb diode, and its mirror sinking from vcas | nMOS mirror of the branch current |
+| rd, mcd | rd from vdd to sd, mcd a diode from sd to vcas | sets the cascode's gate, and with it M4's drain-source voltage |
 | c3 | vcas to vdd | decoupling of the cascode's gate |
-| mdet | source ramp, gate vdet, drain det | detects the ramp nearing the cascode's limit |
-| mdk | det to vss, gate vnb | holds det low with a few nA until mdet conducts |
-| mdr | det to vss, gate start_b | clears det in every reset phase |
+| mna, mnb, mnt | pair with the ramp and x5 on its gates, tail from vnb | compares the ramp with a copy of M3's source |
+| mpa, mpb | mirror load of the pair, mpb a 40th of mpa | det_n falls once mna carries a 40th of mnb's current |
+| mdp, mdk | pMOS stage from det_n to det, and its sink | raises det as det_n falls |
+| mdc, mdr | det_n to vdd on start, det to vss on start_b | clear the detector in every reset phase |
 | msw | dump to vss, gate det | connects the dump device |
 | mdump | source x, gate vcas, drain dump | a copy of m3 that takes M4's current once the ramp is done |
 | c1 | ramp to vss | ramp capacitor |
 | m2 | ramp to vss, gate start_b | reset switch, which also takes the source's current during reset |
 | mip, min | start to start_b | inverter for the reset switch and mdr |
 
-m5 mirrors ibias into m4 with a ratio of 3.5, so the ramp current is 3.5 uA, and m6 cascodes m5 so that m5 works at the same drain-source voltage as m4. M4's gate is fed from the ibias node through mf onto c2. The mirror's gain from the reference to the ramp grows with C, so the reference's noise would otherwise set a floor that no choice of C removes (Design review of the plan, R8). The filter puts the bias pole between 7.8 and 24.3 kHz over the corners, with M4's own 0.6 pF of gate capacitance counted (Bias filter pole of vtc_ramp, runs/bias-filter.md).
+m5 mirrors ibias into m4 with a ratio of 3.5, so the ramp current is 3.5 uA. Each unit finger of m4, m5 and mcp sits on its share of a source resistor that drops V_R = 70 mV at the unit's 0.5 uA, so the three keep the same current density and the mirror ratio holds. m6 cascodes m5 so that m5 works near the drain-source voltage of m4. M4's gate is fed from the ibias node through rf onto c2, which lets the reference's noise reach M4 only below about 80 kHz (Ramp noise term by term, runs/ramp-noise-terms.md, Hand values at B).
 
-The cascode's gate vcas has a branch of its own. mcp copies half of the reference current, mcn and mcs turn it into a sink, and the diode mcd sets vcas. In the first cut the cascode's gate sat on the ibias node, and that self-biased cascode had two faults. The ramp's rise drives a displacement current through M3's gate-drain capacitance into the gate node for the whole ramp, and on the ibias node that current was integrated by the bias filter, so every cycle left a little on vbf. And m4 worked 33 to 41 mV under its saturation voltage (PSP's vdss) at B at every corner (the first cut's saturation table in Results), because the self-biased cascode gives m5, and so m4, a drain-source voltage of only the difference between two gate-source voltages. Now vcas is a separate, decoupled node, the displacement current ends in mcd, and the diode's size puts M4's drain-source voltage over its vdss by 31.7 mV at ss_cold and up to 55.1 mV at ff_hot, at its smallest over a whole cycle (the saturation table in Results). For that margin m4 and m5 moved from a gm/ID of 8 to 14 in the tt probe, which lowers their vdss at B from 200 to 246 mV to 133 to 171 mV and leaves room above B for the cascode.
+## Noise
 
-The paper's current source runs into compliance after B on every cycle. With START high for 500 ns the ramp keeps rising until m3 and then m4 leave saturation, m4's drain rises by 108 to 175 mV and kicks vbf through its gate-drain capacitance, and the bias filter holds what does not return at reset, so the ramp at B walked by 2.6 to 5.5 mV over the first few hundred cycles after a settled reset (Design review of the plan, R13, and Ramp drift over many cycles, runs/ramp-drift.md). Here the current is steered at the cascode's source before that happens. mdet has its source on the ramp and its gate on vdet, which lies a fixed step under vcas, where m3's gate sits. It therefore conducts once the ramp has come within a fixed distance of m3's source. In the saturation table below that happens 16 to 52 mV after m3's drain-source voltage has fallen to PSP's vdss, where m3 in weak inversion still carries its current and x has moved by only a few millivolts. det then rises against the few nanoamperes of mdk, msw turns on, and mdump, a copy of m3 at the same gate voltage, takes M4's current. While m3 is still saturated the two share it and x dips by up to 39 mV. Once the ramp reaches m3's limit mdump takes all of it at m3's gate-source voltage, so x returns to its reset value and never rises more than 12 mV above it. The ramp creeps on towards x until START falls. mdr clears det while START is low, so every ramp starts with the dump off. Without it, det still held part of the previous trip at the next START in the extracted netlist, and every cycle after the first started with the dump partly on.
+The ramp's noise is the current source's noise integrated on the ramp capacitor up to B (fracdelay-sizer architecture, How each figure is measured). Noise far below 1/T moves the whole slope, so at B it appears as B times the relative current error. In the first cut this was 0.57 to 0.61 mV at the five corners against a share of 0.35 mV (Noise repair of the ramp generator, runs/ramp-noise.md, and Design review of the plan, R18), with M4's gm/ID of about 13.5 turning the filter's noise on vbf into a slope error and M4's own noise adding 0.28 mV.
 
-The dump engages 112 mV over B at sf_hot, where the headroom is smallest, and 217 to 233 mV over B at the other corners, which is 50.6 ns and 92 to 101 ns after B (`PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e). A comparator that fires at B therefore sees the full slope for at least 50 ns. Over 20 mismatch samples at sf_hot the dump's level lay between 0.771 and 0.801 V, with B at 0.694 V (`signoff sim signoff/vtc.toml ramp --schematic --corner sf_hot --samples 20` at commit 951697e). START keeps its 50 % duty.
+Both terms scale with the source's transconductance over its current, so that ratio is what the repair lowers. A lower gm/ID alone needs a saturation voltage that the headroom over B does not have at the lowest supply. At gm/ID of about 5 and 7, M4 leaves saturation at B by up to 78 mV and 27 mV, and the INL reaches 0.10 to 0.13 % (attempts low-gm-id-5 and low-gm-id-7 in Noise repair of the ramp generator, runs/ramp-noise.md). Source degeneration spends the same headroom more usefully. With V_R over a source resistor, Gm/I = (gm/ID) / (1 + (gm/ID) V_R), 7.07 /V for M4 at gm/ID 14 and 70 mV, against 13.5 /V before. The resistor's own thermal noise has no excess factor, and the resistor also suppresses M4's and M5's channel and flicker noise by (1 + gm R)^2.
 
-The paper steers the current with a series switch M1 between the cascode and the capacitor. A pMOS switch there can't pass the low end of the range. Its source then sits at its own gate-source voltage until the ramp rises past about 0.5 V, and from that point the cascode's drain capacitance is charged with the ramp, which bends the ramp in the middle of the span. Here the cascode drives the ramp node directly, and the reset switch m2 holds the node at ground and takes the 3.5 uA during reset. The source therefore stays saturated through reset, and its gates see no step at START. The ramp starts from the drop across m2, about 1 mV.
+The pMOS filter element mf of the first cut was noisier than kT/C. The kit's pMOS card sets PSP's thermal noise factor fnto to 1.85, so the triode channel of mf gave sqrt(1.85) = 1.36 times the 39.8 uV rms of kT/C on vbf, which is the ratio of the 0.494 mV that R18 measured for mf to its 0.37 mV by hand. The kit's note on a triode pMOS filter calls the excess flicker noise, but mf carries no DC current, and fnto is the thermal factor. The filter is now an rhigh resistor, whose thermal noise is 4kTR. Its value sets the pole with c2 at 150 kHz, lowered to about 80 kHz by M4's gate and the reference's own resistance, and a short time constant that also lets the ramp wake up quickly (Results).
+
+The degeneration takes headroom from M3, so vcas comes from a branch that tracks it. rd carries the branch's 0.5 uA with V_R plus a shift of 25 mV, so M4's drain-source voltage is the shift plus the difference of two short pMOS gate-source voltages (mcd and M3) and does not follow the resistors' corner or temperature. The first cut's long diode does not follow M3 well enough for that (attempt degenerated-130mv). rhigh was chosen over rppd for the resistors. With rppd the noise at ff_hot was 0.282 mV against 0.303 mV (attempts pair-detector-rppd and pair-detector-rhigh-m6 in the same report), but at 260 ohm/sq the 420 kOhm of source and bias resistors need about 830 um of 0.5 um wide body, against 130 um in rhigh. rhigh's resistance also falls by 13 % at 85 C, which gives back headroom at the hot corners, where it is smallest.
+
+The terms at B on the schematic, from Ramp noise term by term (runs/ramp-noise-terms.md) at commit e92e749, in mV rms:
+
+| Term | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Filter, rf with c2 | 0.103 | 0.082 | 0.126 | 0.110 | 0.096 |
+| M4 with r4 | 0.191 | 0.159 | 0.232 | 0.208 | 0.176 |
+| Reference, m5 with r5 and m6 | 0.119 | 0.091 | 0.159 | 0.133 | 0.107 |
+| Cascode m3 | 0.026 | 0.022 | 0.030 | 0.028 | 0.024 |
+| Cascode bias branch | 0.013 | 0.012 | 0.017 | 0.015 | 0.014 |
+| The rest | 0.011 | 0.010 | 0.016 | 0.012 | 0.011 |
+| Root sum of squares | 0.250 | 0.203 | 0.311 | 0.273 | 0.229 |
+
+The source with its resistor is the largest term at every corner, and the reference with its flicker noise comes second, because M5's noise reaches M4 in full below the filter's pole. At tt each main term agrees with a hand value from the operating point (filter 1.013, M4 with r4 1.046, reference 1.061 times .noise, with PSP's correlated gate part (igig) left out of the .noise side, and 0.995 and 1.001 with it). The ramp node's reset kT/C, 0.047 to 0.062 mV, is printed by the noise bench as noise.ktc_rms_mv and belongs to input_noise, not to the ramp's row.
+
+## Cascode bias and the end of the ramp
+
+The cascode's gate vcas has a branch of its own. mcp copies half of the reference current, mcn and mcs turn it into a sink, and the diode mcd under rd sets vcas. In the first cut the cascode's gate sat on the ibias node, where the ramp's displacement current through M3's gate-drain capacitance was integrated by the bias filter, and m4 worked under its saturation voltage at B (Design review of the plan, R13). Now the displacement current ends in mcd.
+
+The paper's current source runs into compliance after B on every cycle, and M4's drain then kicks vbf, which the filter holds from one cycle to the next (Design review of the plan, R13). Here the current is steered at the cascode's source before that happens. The pair mna and mnb compares the ramp with x5, which sits where x sits because m6 and m3 are cascodes at the same gate. mpb is a 40th of mpa, so det_n falls once mna carries a 40th of mnb's current, which in weak inversion is n U_T ln 40, about 120 mV, below x5 at 27 C. mdp then raises det, msw turns on, and mdump, a copy of m3 at the same gate voltage, takes M4's current. While m3 is still saturated the two share it and x dips, and once the ramp reaches m3's limit mdump takes all of it, so x returns near its reset value. mdc and mdr clear det_n and det while START is low, so every ramp starts with the dump off.
+
+The first cut's detector, a pMOS with its source on the ramp, drew its current from the ramp before B (8.1 nA at sf_hot, Design review of the plan, R19). With the smaller headroom of the degenerated source the detector conducts closer to B, and the INL at sf_hot rose to 0.056 % on the schematic (attempt short-diode-rhigh in Noise repair of the ramp generator). The pair takes the ramp on a gate, so no current leaves the ramp before B. Its tail of 0.6 uA is sized to pull det_n's 32 fF of wiring (the extracted netlist of `signoff run signoff/vtc.toml` at commit 0f90c7a) down within tens of nanoseconds. With a tail of 0.25 uA, an uncommitted draft of the extracted cell engaged the dump only as START fell at ss_cold, and the ramp ran into compliance.
+
+The dump engages 29 ns after B at sf_hot, where the headroom above B is smallest, 35 ns after B at ff, 85 C and 1.14 V, and 48 to 76 ns after B at the other corners (the saturation table in Results). A comparator that fires at B therefore sees the full slope for at least 29 ns, which the comparator's design must allow for. START keeps its 50 % duty.
+
+The paper steers the current with a series switch M1 between the cascode and the capacitor. A pMOS switch there can't pass the low end of the range. Its source then sits at its own gate-source voltage until the ramp rises past about 0.5 V, and from that point the cascode's drain capacitance is charged with the ramp, which bends the ramp in the middle of the span. Here the cascode drives the ramp node directly, and the reset switch m2 holds the node at ground and takes the 3.5 uA during reset. The source therefore stays saturated through reset, and its gates see no step at START.
 
 ## Sizing
 
 `make size` writes every step with its equation and reason into build/sizing/vtc_ramp.json. The sizing table (Sizing of vtc_ramp, doc/vtc-ramp-sizing.md) is written from that file by `make netlists` together with the netlist, and `make bless` copies both into place. Sign-off holds the committed table equal to a rebuild, as it does the netlist.
 
-The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 20 fF for the comparator and 41 fF for the devices and wiring, which was chosen so that the extracted slope lands on 2.4 V/us at tt (2.400 V/us in the Results below). The headroom check takes 2I/gm of m3 and m4 at gm/ID of 25 and 14 (223 mV against the 446 mV between B and the lowest supply).
+The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 20 fF for the comparator and 49 fF for the devices and wiring, which was chosen so that the extracted slope lands on 2.4 V/us at tt. The headroom check takes V_R and 2I/gm of m3 and m4 at gm/ID of 25 and 14 (293 mV against the 446 mV between B and the lowest supply). The resistors are sized from V_R, the unit current and the filter pole with the kit's body model (R = 1360 ohm/sq times l / (w - 0.08 um) plus 80 ohm um / w at each end), and a resistor longer than 12 um is drawn as equal straight pieces in series.
 
-The cascode bias branch ([cascode_bias] in sizing/vtc.toml) and the end-of-ramp devices ([end_of_ramp]) are design choices. They were set by simulation, by the saturation margins below and by the drift runs, and the table-based sizing will take them over. The filter (0.3/40 um), the decoupling capacitors, the reset switch (2/0.13 um) and the inverter are design choices too.
+The cascode bias branch ([cascode_bias] in sizing/vtc.toml), the end-of-ramp devices ([end_of_ramp]), m6's width fraction, V_R and c2 are design choices. They were set by the simulations of Noise repair of the ramp generator and of the saturation table below, and the table-based sizing will take them over. The reset switch (2/0.13 um) and the inverter are design choices too.
 
 ## Layout
 
-The layout is drawn by `make layout` from the same sizing result, with the kit's PCells placed and routed by our laygo2 technology. The pMOS rows share one n-well tied to vdd, the nMOS row sits over a ptap1 strip, and the three MIM capacitors lie side by side on top, with a vdd shield on TopMetal1 between facing top plates. Every net has a Metal4 trunk in a channel between the nMOS and pMOS rows. The cell is 96.42 by 58.73 um (5663 um2) as drawn by `make layout` at commit 951697e. `signoff run signoff/vtc.toml` at the same commit finds it clean in the kit's DRC, whose density and antenna rules it does not run, and in LVS.
+The layout is drawn by `make layout` from the same sizing result, with the kit's PCells placed and routed by our laygo2 technology. The pMOS rows share one n-well tied to vdd, the nMOS row sits over a ptap1 strip, the rhigh pieces stand side by side in a row of their own under it, and the three MIM capacitors lie side by side on top. Every net has a Metal4 trunk in a channel between the rows. The cell is 111.54 by 90.24 um (10065 um2) as drawn by `make layout` at commit 0f90c7a, against 96.42 by 58.73 um (5663 um2) before the repair. c2 grew from 2 to 4 pF (1330 um2 more of MIM), and the resistor row adds about 14 um of height. The row generator leaves most of the resistor row and the space beside the smaller capacitors empty, which the matched-cell generator is to recover. `signoff run signoff/vtc.toml` at the same commit finds it clean in the kit's DRC, whose density and antenna rules it does not run, and in LVS.
 
-The sizing inputs name the nets that the layout keeps apart (the table apart of sizing/vtc.toml), and the sizing result lists them as pairs whose wires the generator keeps off neighbouring tracks. START and START_B swing the full supply twice a cycle, so they have neighbours only in each other and the supplies. vbf sits behind megohms and integrates what it picks up, so it keeps away from the ramp and from every net that steps when the dump takes over (x, vcas, x5, vdet, det and dump). det keeps away from its output dump and its reference vdet, and the ramp from ibias and x5. The ramp's wiring capacitance to START and START_B fell from 18.8 fF to 0.12 fF (START's coupling to the ramp and to vbf, runs/start-coupling.md). The generator keeps kept-apart wires off neighbouring tracks, but it does not yet keep a Metal3 wire of one from crossing the Metal4 trunk of the other. vbf still sees 0.024 fF of START and 0.066 fF of START_B in the same report, and with c2 at 2 pF the drift rows after extraction stay under 0.05 mV (Results).
+The sizing inputs name the nets that the layout keeps apart (the table apart of sizing/vtc.toml), and the sizing result lists them as pairs whose wires the generator keeps off neighbouring tracks. START and START_B have neighbours only in each other and the supplies. The bias nodes (vbf, ibias, x5, vcas, vnb and the resistors' ends s4, s5, sc and sd) keep away from the detector's nets and the dump, which step once a cycle. The ramp keeps away from every net but x and tail, which sit beside it on m3 and mna. Before these rules, uncommitted drafts of the repaired layout had 10 fF between det_n and x5, 17 fF between det and s4 and 14 fF between the ramp and det, and missed ramp_drift after extraction (`signoff run signoff/vtc.toml` on those drafts, which were not kept). The generator still keeps kept-apart wires off neighbouring tracks only, not from crossing, and the ramp keeps 2.8 fF to det that way.
 
 ## Results
 
-The figures below come from `signoff run signoff/vtc.toml` at commit 951697e, on the extracted netlist, and from `signoff sim signoff/vtc.toml ramp --schematic` and `signoff sim signoff/vtc.toml reset --schematic` at the same commit.
+`signoff run signoff/vtc.toml` at commit 0f90c7a gives, on the extracted netlist, the figures below, and `signoff sim signoff/vtc.toml BENCH --schematic` at the same commit the schematic's. Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extracted values.
 
-| Corner | INL, extracted (%) | INL, schematic (%) | Slope (V/us) | A to B (ns) | Dump level (V) | Drift, extracted (mV) | Drift, schematic (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.034 | 0.033 | 2.400 | 250.0 | 0.913 | 0.035 | 0.018 |
-| ss_cold | 0.038 | 0.037 | 2.184 | 274.7 | 0.900 | 0.033 | 0.018 |
-| ff_hot | 0.039 | 0.039 | 2.677 | 224.2 | 0.912 | 0.007 | 0.017 |
-| sf_hot | 0.043 | 0.043 | 2.402 | 249.8 | 0.799 | 0.019 | 0.016 |
-| fs_cold | 0.039 | 0.038 | 2.394 | 250.6 | 0.902 | 0.048 | 0.025 |
-
-Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extracted values. The ramp_inl row (at most 0.1 %) is met at every corner, and so is now the stretch row (0.05 %), which the first cut missed everywhere with 0.059 to 0.072 % (`signoff run signoff/vtc.toml` at commit ef9dd0b). m4 now works in saturation, where its output conductance no longer bows the ramp as much as it did in the first cut (Design review of the plan, R17). The drift is our own row ramp_drift (at most 0.5 mV), the largest difference from cycle 1 of v(ramp) at START minus 1 ns, A, mid-span and B over cycles 2 to 4 after a settled 5 us reset. Over 20 mismatch samples at ss_cold it lay between 0.012 and 0.065 mV (`signoff sim signoff/vtc.toml reset --schematic --corner ss_cold --samples 20` at commit 951697e). Runs of 300 cycles on the schematic stay within 0.009 mV of cycle 1 at tt and within 0.063 mV at ss_cold, where the first cut walked by 2.6 and 5.5 mV (Ramp drift over many cycles, runs/ramp-drift.md).
-
-The saturation margins come from `PYTHONPATH=. .venv/bin/python runs/ramp-saturation/saturation.py` at commit 951697e, on the schematic, over cycle 2 after a settled reset. The supply current includes the 1 uA reference, against a budget of 6 uA for the ramp and its reference.
-
-| Corner | M4's least VDS over vdss (mV) | M4's VDS over vdss at B (mV) | M3's VDS over vdss at B (mV) | M4's vdss at B (mV) | x against its reset value, highest and lowest (mV) | Supply (uA) | Dump after B (ns) | Ramp at the dump, over B (mV) | vdet under vcas (mV) |
+| Corner | INL, extracted (%) | INL, schematic (%) | Noise at B, extracted (mV) | Noise at B, schematic (mV) | Drift, extracted (mV) | Drift, schematic (mV) | Slope (V/us) | A to B (ns) | Dump level (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 43.8 | 47.0 | 195.6 | 150 | +9.6, -35.3 | 5.63 | 100.6 | 233 | 115 |
-| ss_cold | 31.7 | 35.9 | 180.2 | 134 | +10.5, -30.8 | 5.58 | 99.4 | 217 | 93 |
-| ff_hot | 55.1 | 57.1 | 205.2 | 170 | +8.7, -39.2 | 5.71 | 91.9 | 232 | 149 |
-| sf_hot | 44.9 | 46.0 | 96.0 | 171 | +8.1, -35.2 | 5.61 | 50.6 | 112 | 158 |
-| fs_cold | 35.2 | 40.4 | 175.7 | 133 | +11.8, -32.2 | 5.61 | 98.6 | 228 | 80 |
+| tt | 0.028 | 0.028 | 0.257 | 0.250 | 0.112 | 0.004 | 2.400 | 250.0 | 0.890 |
+| ss_cold | 0.032 | 0.030 | 0.211 | 0.203 | 0.147 | 0.010 | 2.194 | 273.5 | 0.833 |
+| ff_hot | 0.041 | 0.034 | 0.318 | 0.311 | 0.103 | 0.014 | 2.648 | 226.6 | 0.950 |
+| sf_hot | 0.038 | 0.034 | 0.281 | 0.273 | 0.096 | 0.034 | 2.399 | 250.1 | 0.823 |
+| fs_cold | 0.032 | 0.032 | 0.237 | 0.230 | 0.149 | 0.037 | 2.400 | 250.0 | 0.848 |
 
-The same script at commit 951697e, run with `--cell` on the first cut's netlist (cells/vtc_ramp/vtc_ramp.spice at commit d866ba8), gives the circuit before the repair, which has no dump.
+Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
 
-| Corner | M4's least VDS over vdss (mV) | M4's VDS over vdss at B (mV) | M4's vdss at B (mV) | x against its reset value, highest and lowest (mV) | Supply (uA) |
-|---|---|---|---|---|---|
-| tt | -168.0 | -36.8 | 221 | +140.7, -141.2 | 4.41 |
-| ss_cold | -133.2 | -32.9 | 200 | +108.3, -138.0 | 4.44 |
-| ff_hot | -204.2 | -41.2 | 245 | +174.5, -155.5 | 4.37 |
-| sf_hot | -203.2 | -39.8 | 246 | +174.5, -153.0 | 4.35 |
-| fs_cold | -166.8 | -34.6 | 200 | +142.4, -182.8 | 4.36 |
+The saturation margins come from Saturation margins of the ramp's source (runs/ramp-saturation.md), on the schematic at commit e92e749, over cycle 2 after a settled reset. ff_hot_1v14 is ff, 85 C and 1.14 V with bcs passives.
 
-The repair adds 1.2 uA, most of it the two legs of the cascode bias branch, each of about half of ibias.
+| Corner | M4's least VDS over vdss (mV) | M3's VDS over vdss at B (mV) | M5's least (mV) | m6's least (mV) | x against its reset value, highest and lowest (mV) | Supply (uA) | Dump after B (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 44.5 | 123.2 | 38.4 | 138.0 | +12.6, -35.1 | 6.39 | 63.0 |
+| ss_cold | 36.5 | 77.0 | 33.2 | 247.8 | +13.7, -29.5 | 6.25 | 47.8 |
+| ff_hot | 40.3 | 172.0 | 31.3 | 20.5 | +11.5, -40.4 | 6.54 | 75.6 |
+| sf_hot | 36.3 | 41.4 | 27.9 | 56.8 | +11.2, -35.7 | 6.38 | 29.0 |
+| fs_cold | 39.4 | 93.6 | 35.6 | 216.1 | +13.5, -31.6 | 6.35 | 50.6 |
+| ff_hot_1v14 | 31.5 | 61.8 | 22.8 | 32.1 | +11.2, -37.5 | 6.47 | 34.9 |
 
-The ramp steps by -1.0 mV at the release of reset in the extracted netlist and by -1.3 mV on the schematic, almost all of it the reset switch's own charge (START's coupling to the ramp and to vbf, runs/start-coupling.md).
+Every device of the source stays saturated through the whole cycle at every corner and at the crossing. m6, which the first cut took 7.5 mV under its vdss at ff_hot (Design review of the plan, R20), keeps 20.5 mV there and 32.1 mV at the crossing, because its finger is 0.75 of M3's and M5's drain sits a little higher than M4's. M3's margin at B is smallest at sf_hot, 41.4 mV, where the first cut had 96 mV, which is the headroom that the degeneration took.
 
-Noise was not simulated, because the noise bench comes with the comparator. Note that m4's higher gm/ID raises its thermal noise current, by an estimated factor of the square root of 14/8 (1.32) at the same current, and that the lower filter pole and the cascode bias branch were not weighed in a noise run either.
+The supply current, reference included, is 6.25 to 6.54 uA, over the 6 uA that fracdelay-sizer architecture (Budgets) gives the ramp with its reference. The excess is the detector's tail (0.6 uA), and it comes out of the converter's 5 uA margin. The row supply_current (25 uA for the whole converter) waits for the comparator.
+
+After power-up, with the supply and the reference rising over 1 us and START from 10 us, the ramp at B stays within 0.5 mV of its settled value from cycle 8 at tt and cycle 14 at ss_cold, where the first cut needed 71 and 171 cycles (Ramp wake-up after power-up, runs/ramp-wakeup.md, at commit 0f90c7a). The filter's time constant with the reference's resistance is now about 2 us, so no fast-charge path was added. It would need a port that marks the power-up, which the converter does not have, and a switch across rf driven by START would inject charge onto vbf in every cycle. Runs of 300 cycles stay within 0.008 mV of cycle 1 at tt and 0.014 mV at ss_cold, and 150 cycles within 0.018 mV at sf_hot (Ramp drift over many cycles, runs/ramp-drift.md, at the same commit), on the schematic.
+
+At the release of reset the first cut's ramp stepped by about 1 mV, almost all of it the reset switch's own charge (START's coupling to the ramp and to vbf, runs/start-coupling.md). That study was not rerun on the repaired cell, whose reset switch is unchanged.

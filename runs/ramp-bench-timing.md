@@ -26,3 +26,34 @@ The ten runs take 123 s of ngspice on one core, or 2.1 core-minutes, of which th
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 147.8 s | install and tests, build, sign-off |
 
 Checks run side by side, so their times add up to more than the wall time. All three runs were made at commit 2e2bde1 on this machine with nothing else running, and the clean clone had a read-only copy of shared/ beside it, so its lock check ran. The budgets of fracdelay-sizer architecture (section Budgets) allow 20 minutes for `signoff run vtc` on 8 cores, and CI must finish within 60 minutes, also on two cores.
+
+## After the noise repair
+
+The repaired vtc_ramp has a third bench, the noise bench, which runs one transient of 1 us and three `.noise` analyses per corner. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py` on the decks of `signoff run signoff/vtc.toml` at commit 0f90c7a, with the script as committed with this section, which now also times the noise bench and its post-processing (fracdelay_sizer.noise). Nothing else ran on the machine.
+
+| Bench | Corner | ngspice (s) | post-processing (s) |
+|---|---|---|---|
+| ramp | tt | 12.85 | 0.38 |
+| ramp | ss_cold | 10.94 | 0.36 |
+| ramp | ff_hot | 11.16 | 0.32 |
+| ramp | sf_hot | 10.00 | 0.33 |
+| ramp | fs_cold | 11.33 | 0.26 |
+| reset | tt | 30.58 | 0.28 |
+| reset | ss_cold | 27.89 | 0.33 |
+| reset | ff_hot | 28.57 | 0.29 |
+| reset | sf_hot | 29.59 | 0.47 |
+| reset | fs_cold | 34.85 | 0.35 |
+| noise | tt | 5.45 | 0.43 |
+| noise | ss_cold | 5.39 | 0.36 |
+| noise | ff_hot | 5.88 | 0.56 |
+| noise | sf_hot | 5.34 | 0.47 |
+| noise | fs_cold | 5.48 | 0.34 |
+
+The fifteen runs take 235 s of ngspice on one core, or 3.9 core-minutes, of which the reset bench is 151 s. The ramp and reset benches take 1.1 to 1.8 times as long as on the first cut's repaired cell (the table above), because the extracted netlist now holds the resistor pieces, the detector and more wiring. The noise bench adds 28 s.
+
+| Run | Cores | Wall time | Checks (s) |
+|---|---|---|---|
+| `signoff run signoff/vtc.toml` | 8 | 57.6 s (305 s of CPU) | spec 56, drc 12, pex 3, lvs 1 |
+| `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 156.4 s (278 s of CPU) | spec 155, drc 16, pex 7, lvs 2 |
+
+Both whole runs were made at commit 0f90c7a with nothing else running, against the 20 minutes that fracdelay-sizer architecture (section Budgets) allows `signoff run vtc` on 8 cores.
