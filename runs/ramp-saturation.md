@@ -47,9 +47,9 @@ m6 now stays in saturation over the whole cycle at every corner and at the cross
 
 M4's least margin is 31.5 mV at ff_hot_1v14 and 36.3 mV at sf_hot. That is 9 to 17 mV less than in the old circuit at ff_hot, sf_hot and ff_hot_1v14, and 1 to 5 mV more at tt, ss_cold and fs_cold. At every corner it falls after B at the instant at which x is at its highest, 0.4 to 2.0 ns before det crosses half the supply (347.6 ns after START at tt and 292.3 ns at ff_hot_1v14, against B at 284.6 and 257.4 ns). At B the margin is 34.0 to 48.5 mV. M5's least, 22.8 mV at ff_hot_1v14, lies 9 mV under M4's there. M3's margin at B is smallest at sf_hot with 41.4 mV, where it was 96.0 mV before.
 
-Two statements of the ramp generator's design note that held for the old circuit no longer hold. The dump now engages 29.0 ns after B at sf_hot, 70 mV over B, and 34.9 ns after B at ff_hot_1v14, so a comparator that fires at B no longer sees the full slope for at least 50 ns. The mean supply current is 6.25 to 6.54 uA, so it exceeds the 6 uA that fracdelay-sizer architecture, Budgets, gives the ramp and its reference at every corner and at the crossing.
+The dump now engages 29.0 ns after B at sf_hot, 70 mV over B, and 34.9 ns after B at ff_hot_1v14, where the old circuit gave at least 50 ns. The mean supply current is 6.25 to 6.54 uA, over the 6 uA that fracdelay-sizer architecture, Budgets, gives the ramp and its reference, at every corner and at the crossing.
 
-One figure was compared with values derived by hand from the node voltages. The decks of tt and ff_hot_1v14 after the redesign, at e92e749, and of ff_hot before it were rerun with the node voltages saved and written out by wrdata (build/runs/ramp-saturation-check). They give m6's VDS as v(x5) - v(ibias) and M4's as v(s4) - v(x), or v(vdd) - v(x) in the old circuit, to within 5 nV of PSP's vds. The least of these less |vdss| over the cycle is 137.97 mV at tt and 32.13 mV at ff_hot_1v14 for m6 and 44.48 and 31.50 mV for M4, and -7.49 mV for m6 of the old circuit at ff_hot, the same as the table.
+One figure was compared with values computed from the node voltages. The decks of tt and ff_hot_1v14 after the redesign, at e92e749, and of ff_hot before it were rerun with the node voltages saved and written out by wrdata (build/runs/ramp-saturation-check). They give m6's VDS as v(x5) - v(ibias) and M4's as v(s4) - v(x), or v(vdd) - v(x) in the old circuit, to within 5 nV of PSP's vds. The least of these less |vdss| over the cycle is 137.97 mV at tt and 32.13 mV at ff_hot_1v14 for m6 and 44.48 and 31.50 mV for M4, and -7.49 mV for m6 of the old circuit at ff_hot, the same as the table.
 
 At every corner and in both circuits the operating point needed ngspice's gmin stepping. For the new circuit ngspice first reported a singular matrix at tt, ff_hot, fs_cold and ff_hot_1v14, and at sf_hot the rhigh model warned that the voltage across the filter pieces exceeded its vmax while the operating point was sought. The 5 us of settled reset before cycle 2 lie between that point and the figures.
 
