@@ -55,7 +55,8 @@ def git(*arguments):
 
 def circuits(folder):
     """(name, netlist path) of the first cut, the attempts in the order they were made, and the final
-    circuit. The first cut is written from git into the run folder."""
+    circuit. The first cut is written from git into the run folder, and the final circuit is copied there,
+    so that an edit of the netlist during the run can't mix two circuits."""
     first = folder / "first-cut.spice"
     first.write_text(git("show", f"{FIRST_CUT_COMMIT}:{CELL.as_posix()}"))
     found = [("first-cut", first)]
@@ -64,7 +65,9 @@ def circuits(folder):
     missing = [str(path) for _, path in found if not path.is_file()]
     if missing:
         raise AttemptError(f"netlists missing: {', '.join(missing)}")
-    return found
+    final = folder / "final.spice"
+    final.write_bytes((ROOT / CELL).read_bytes())
+    return found[:-1] + [("final", final)]
 
 
 def deck(body, cell, corner, params):
@@ -183,7 +186,7 @@ def main(argv=None):
         (folder / "params.spice").write_text(benches.render(inputs))
         commit = git("rev-parse", "--short", "HEAD").strip()
         dirty = bool(git("status", "--porcelain").strip())
-        final = hashlib.sha256((ROOT / CELL).read_bytes()).hexdigest()
+        final = hashlib.sha256(dict(found)["final"].read_bytes()).hexdigest()
     except (AttemptError, sizing.SizingError, paper.InputError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -153,14 +153,19 @@ def main(argv=None):
     cell = Path(arguments.cell).resolve()
     if not cell.is_file():
         parser.error(f"netlist {cell} is missing")
+    text = cell.read_text()
     try:
-        dumped, shifted = layout(cell.read_text())
+        dumped, shifted = layout(text)
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     folder = Path(arguments.workdir)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(benches.render(inputs))
+    # Every corner runs one copy, so an edit of the netlist during the run can't mix two circuits.
+    copy = (folder / "cell.spice").resolve()
+    copy.write_text(text)
+    cell = copy
 
     # cycle 2 after the settled reset, from its START to the next one
     start = benches.reset_start(inputs, 2)
