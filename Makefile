@@ -20,10 +20,10 @@ setup: .venv/installed
 lut:
 	$(SIZER) lut $(if $(JOBS),--jobs $(JOBS))
 
-$(BUILD)/sizing/vtc_ramp.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
+$(BUILD)/sizing/vtc.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
 	$(SIZER) size
 
-size: lut $(BUILD)/sizing/vtc_ramp.json
+size: lut $(BUILD)/sizing/vtc.json
 
 netlists: size
 	$(SIZER) netlists

@@ -1,6 +1,7 @@
 """Command line of the sizing tool: python -m fracdelay_sizer STEP."""
 
 import argparse
+import json
 import shutil
 import sys
 import time
@@ -9,6 +10,9 @@ from pathlib import Path
 from . import BUILD, benches, kit, lut, netlist, ngspice, paper, sizing, tables
 
 CELLS = ("vtc_ramp",)
+# cells with a netlist and a sizing table but no layout yet, and the converter that instantiates them
+SCHEMATIC_CELLS = ("vtc_comparator",)
+TOP = "vtc"
 
 
 def numbers(arguments):
@@ -33,10 +37,14 @@ def lookup(arguments):
 def size(arguments):
     inputs = sizing.load_inputs(arguments.inputs)
     corners = kit.corners(arguments.limits)
-    record = sizing.size_ramp(inputs, corners, Path(arguments.build) / "sizing" / "work")
-    sizing.write(record, Path(arguments.build) / "sizing" / "vtc_ramp.json")
-    for entry in record["steps"]:
-        print(f"{entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
+    folder = Path(arguments.build) / "sizing"
+    ramp = sizing.size_ramp(inputs, corners, folder / "work")
+    comparator = sizing.size_comparator(inputs, ramp)
+    for record in (ramp, comparator):
+        sizing.write(record, folder / f"{record['cell']}.json")
+        for entry in record["steps"]:
+            print(f"{record['cell']}: {entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
+    sizing.write(sizing.converter(ramp, comparator), folder / f"{TOP}.json")
 
 
 def views(build, cell):
@@ -47,12 +55,25 @@ def views(build, cell):
             (tables.render(record), Path(build) / "doc" / f"{document}-sizing.md", Path("doc") / f"{document}-sizing.md")]
 
 
+def top_view(build):
+    records = {cell: sizing.read(Path(build) / "sizing" / f"{cell}.json") for cell in CELLS + SCHEMATIC_CELLS}
+    path = Path(build) / "sizing" / f"{TOP}.json"
+    if not path.is_file():
+        raise sizing.SizingError(f"sizing result {path} is missing; run make size")
+    record = json.loads(path.read_text())
+    text = netlist.render_top(record, {cell: entry["ports"] for cell, entry in records.items()})
+    return text, Path(build) / "cells" / f"{TOP}.spice", Path("cells") / TOP / f"{TOP}.spice"
+
+
+def all_views(build):
+    return [view for cell in CELLS + SCHEMATIC_CELLS for view in views(build, cell)] + [top_view(build)]
+
+
 def netlists(arguments):
-    for cell in CELLS:
-        for text, path, _ in views(arguments.build, cell):
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-            print(f"wrote {path}")
+    for text, path, _ in all_views(arguments.build):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
     path = Path(arguments.build) / "cells" / "vtc_params.spice"
     path.write_text(benches.render(sizing.load_inputs(arguments.inputs)))
     print(f"wrote {path}")
@@ -74,13 +95,12 @@ def layout(arguments):
 
 
 def bless(arguments):
-    for cell in CELLS:
-        for _, built, committed in views(arguments.build, cell):
-            if not built.is_file():
-                raise netlist.NetlistError(f"{built} is missing; run make netlists")
-            committed.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(built, committed)
-            print(f"copied {built} to {committed}")
+    for _, built, committed in all_views(arguments.build):
+        if not built.is_file():
+            raise netlist.NetlistError(f"{built} is missing; run make netlists")
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, committed)
+        print(f"copied {built} to {committed}")
 
 
 def main(argv=None):

@@ -288,6 +288,100 @@ def size_ramp(inputs, corners, work):
     }
 
 
+def size_comparator(inputs, ramp):
+    """Device list and reasoning of the folded comparator, biased from a copy of the ramp's reference finger."""
+    if "comparator" not in inputs:
+        raise SizingError("sizing inputs lack the table comparator")
+    choice = inputs["comparator"]
+    steps = []
+
+    def step(what, equation, value, unit, reason):
+        steps.append({"step": what, "equation": equation, "value": value, "unit": unit, "reason": reason})
+        return value
+
+    reference = next((device for device in ramp["devices"] if device["name"] == "m5"), None)
+    degeneration = next((entry["value"] for entry in ramp.get("steps", []) if entry["step"] == "degeneration per unit"), None)
+    if reference is None or degeneration is None:
+        raise SizingError("the ramp's sizing result has no reference m5 or no degeneration per unit")
+    for key in ("diode_fingers", "tail_fingers", "gate_fingers", "stage_units", "pair_fingers"):
+        value = choice[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizingError(f"[comparator] {key} must be a whole number of at least 1, got {value!r}")
+    if choice["fold_v"] <= 0:
+        raise SizingError(f"[comparator] fold_v must be positive, got {choice['fold_v']!r}")
+
+    unit = step("bias unit", "I_u = ibias / 2", inputs["ramp"]["ibias_a"] / 2, "A",
+                "mb is one finger of M5 over the same degeneration, so it carries what one finger of M5 carries")
+    finger = unit / choice["diode_fingers"]
+    tail = step("tail current", "I_t = fingers I_u / diode fingers", choice["tail_fingers"] * finger, "A",
+                "the pair runs in weak inversion at I_t / 2 a side, and the top of the window at ss_cold sets how much")
+    gate = step("common-gate current at balance", "I_c = fingers I_u / diode fingers", choice["gate_fingers"] * finger, "A",
+                "above I_t / 2, so that the ramp's common-gate device still conducts while the pair carries the whole tail")
+    if gate <= tail / 2:
+        raise SizingError(f"the common-gate current {gate:.3g} A is no more than half the tail {tail:.3g} A, so a common-gate "
+                          f"device would turn off before every crossing")
+    sink = step("fold sink current", "I_R = I_c + I_t / 2", gate + tail / 2, "A", "each fold node's resistor takes both")
+    sink_resistance = step("fold sink resistor", "R_s = V_F / I_R", choice["fold_v"] / sink, "ohm",
+                           "holds the pair's drains at V_F, low enough that the pair stays saturated with A on its gates "
+                           "at the hot corners")
+    bias_resistance = step("common-gate bias resistor", "R_b = V_F / I_c", choice["fold_v"] / gate, "ohm",
+                           "mcb over R_b is a copy of a common-gate device over its sink at balance, so the fold nodes sit "
+                           "at V_F at every corner")
+    stage = step("common-source current", "I_cs = units I_u", choice["stage_units"] * unit, "A",
+                 "the sink that pulls x low once the mirror lifts dv past the stage's trip point")
+    stage_w = step("common-source width", "W_cs = W_mirror I_cs / I_c", choice["mirror_w_um"] * stage / gate, "um",
+                   "at the mirror's current density, so dv trips where dr sits and the trip offset stays small")
+
+    width, longest = inputs["ramp"]["resistor_w_um"], inputs["ramp"]["resistor_longest_um"]
+    model = inputs["ramp"]["degeneration_model"]
+    p_finger = choice["bias_p_w_um"] / choice["diode_fingers"]
+    pair_finger = choice["pair_w_um"] / choice["pair_fingers"]
+    devices = [
+        mos("mb", "sg13_lv_pmos", "vbn", "ibias", "sb", "vdd", reference["w_um"] / reference["ng"], 1, reference["l_um"]),
+        *resistor("rb", model, "vdd", "sb", degeneration, width, longest),
+        mos("mnb", "sg13_lv_nmos", "vbn", "vbn", "vss", "vss", choice["bias_n_w_um"], 1, choice["bias_n_l_um"]),
+        mos("mnp", "sg13_lv_nmos", "vbp", "vbn", "vss", "vss", choice["bias_n_w_um"], 1, choice["bias_n_l_um"]),
+        mos("mpd", "sg13_lv_pmos", "vbp", "vbp", "vdd", "vdd", p_finger, choice["diode_fingers"], choice["bias_p_l_um"]),
+        mos("mt", "sg13_lv_pmos", "tail", "vbp", "vdd", "vdd", p_finger, choice["tail_fingers"], choice["bias_p_l_um"]),
+        # the pair's n-well is its common source
+        mos("mr", "sg13_lv_pmos", "fr", "ramp", "tail", "tail", pair_finger, choice["pair_fingers"], choice["pair_l_um"]),
+        mos("mv", "sg13_lv_pmos", "fv", "vin", "tail", "tail", pair_finger, choice["pair_fingers"], choice["pair_l_um"]),
+        *resistor("rr", model, "fr", "vss", sink_resistance, width, longest),
+        *resistor("rv", model, "fv", "vss", sink_resistance, width, longest),
+        mos("mpb", "sg13_lv_pmos", "vb", "vbp", "vdd", "vdd", p_finger, choice["gate_fingers"], choice["bias_p_l_um"]),
+        mos("mcb", "sg13_lv_nmos", "vb", "vb", "fb", "vss", choice["gate_w_um"], 1, choice["gate_l_um"]),
+        *resistor("rcb", model, "fb", "vss", bias_resistance, width, longest),
+        mos("mcr", "sg13_lv_nmos", "dr", "vb", "fr", "vss", choice["gate_w_um"], 1, choice["gate_l_um"]),
+        mos("mcv", "sg13_lv_nmos", "dv", "vb", "fv", "vss", choice["gate_w_um"], 1, choice["gate_l_um"]),
+        mos("mlr", "sg13_lv_pmos", "dr", "dr", "vdd", "vdd", choice["mirror_w_um"], 1, choice["mirror_l_um"]),
+        mos("mlv", "sg13_lv_pmos", "dv", "dr", "vdd", "vdd", choice["mirror_w_um"], 1, choice["mirror_l_um"]),
+        mos("mcs", "sg13_lv_pmos", "x", "dv", "vdd", "vdd", stage_w, 1, choice["mirror_l_um"]),
+        mos("mcl", "sg13_lv_nmos", "x", "vbn", "vss", "vss", choice["bias_n_w_um"], choice["stage_units"], choice["bias_n_l_um"]),
+        mos("mip", "sg13_lv_pmos", "stop", "x", "vdd", "vdd", choice["inverter_p_w_um"], 1, choice["inverter_l_um"]),
+        mos("min", "sg13_lv_nmos", "stop", "x", "vss", "vss", choice["inverter_n_w_um"], 1, choice["inverter_l_um"]),
+    ]
+    return {
+        "cell": "vtc_comparator",
+        "ports": ["vdd", "vss", "ibias", "vin", "ramp", "stop"],
+        "devices": devices,
+        "predicted": {"tail_a": tail, "gate_a": gate, "sink_a": sink, "stage_a": stage,
+                      "supply_a": 2 * unit + 2 * sink + gate + stage},
+        "steps": steps,
+    }
+
+
+def converter(ramp, comparator):
+    """The converter vtc: the ramp generator and the comparator, with the ports of the architecture."""
+    return {
+        "cell": "vtc",
+        "ports": ["vdd", "vss", "ibias", "vin", "start", "stop", "ramp"],
+        "instances": [
+            {"name": "ramp", "cell": ramp["cell"], "pins": {port: port for port in ramp["ports"]}},
+            {"name": "comparator", "cell": comparator["cell"], "pins": {port: port for port in comparator["ports"]}},
+        ],
+    }
+
+
 def write(record, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -314,7 +314,7 @@ def test_every_sizing_input_is_read(tmp_path, inputs, corners, monkeypatch):
 
     monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
     recording = Recording(inputs)
-    sizing.size_ramp(recording, corners, tmp_path)
+    sizing.size_comparator(recording, sizing.size_ramp(recording, corners, tmp_path))
     benches.render(recording)
     assert keys(inputs) - read == set()
 
