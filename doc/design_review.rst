@@ -46,9 +46,16 @@ Design review of the plan, R1 to R12
        and a short nMOS load sits 0.3 to 0.45 V above ground. At vin = A the pair leaves
        saturation and STOP comes late or never.
      - high
-     - The tool checks both ends of the window at every corner and stops with an error
-       where no window exists.
-     - Not built yet. The comparator is not designed.
+     - The comparator folds the pair's drains into nodes held at 15 mV, so the pair stays
+       saturated with A on its gates at the hot corners, and its wide, short pair and
+       weak-inversion tail keep the top open at ss_cold. The tool's own check of both ends
+       from its tables is not built yet.
+     - The delay bench on the schematic (benches/vtc/delay.sp, `signoff sim` at commit
+       8a98f47): STOP rises in every cycle at vin = A at sf_hot (37.28 ns in cycle 3) and
+       at vin = B at ss_cold (31.68 ns). The margins at both ends at the five corners,
+       least 6 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold), are in the
+       comparator's design note (doc/vtc-comparator.md). Mismatch was not run on the
+       margins. The check from the tables waits for the issue "Sizing from the tables".
    * - R4, the time from START to B did not fit the coarse counter
      - With A at 0.10 V, B is reached 292 ns after START at tt, and the 5-bit counter
        spans 250 ns.
@@ -72,8 +79,11 @@ Design review of the plan, R1 to R12
      - medium
      - The INL bench holds vin at vdd, and the delay bench prints the transfer INL as a
        cross-check.
-     - Not built yet. Until the comparator exists, the ramp bench loads the ramp with a
-       capacitor for its input.
+     - Partly. The delay bench prints the transfer INL of the STOP time over its seven
+       inputs, 80 to 273 ps at the five corners on the schematic (at commit 8a98f47), and
+       the ramp bench still loads the ramp with a capacitor for the comparator, now 38 fF
+       from the delay bench's A-to-B time. The ramp bench on the whole converter belongs
+       to the issue "Converter at corners and mismatch".
    * - R7, compliance on every cycle was invisible to the reset row
      - The ramp reaches compliance before reset at every corner, and M4's gate recovers
        over hundreds of ns and bends the next ramp. The old row read v(ramp) only during
@@ -303,8 +313,17 @@ Review at the second landing, R18 to R25
      - high
      - A topology with a fast first stage, a state at START that depends on neither vin
        nor the previous cycle, and a window open at both ends.
-     - Not covered yet. The issue "Comparator: a topology that holds its delay across
-       the range at 1 MS/s" holds it, with the pending row vtc:spec:delay_variation.
+     - A folded first stage (vtc_comparator): the pair's drains sit on fold nodes at a
+       fixed 15 mV, so nothing after the pair moves with the input, every node settles
+       within a few ns of the ramp's reset, and a short pair keeps the capacitance that
+       follows the input small.
+     - The delay bench on the schematic at the five corners (`signoff sim
+       signoff/vtc.toml delay --schematic --samples 0` at commit 8a98f47): 114 to 324 ps
+       (ss_cold worst), with delays of 31 to 40 ns. The candidates tried on the way, with
+       their failures, are in Comparator candidates (runs/comparator-topology.md). In 20
+       mismatch samples at tt the variation reaches 1.3 to 1.65 ns, so
+       vtc:spec:delay_variation_mismatch/schematic stays open, and the layout does not
+       exist yet.
    * - R25, a delay bench started from an operating point does not see the conversion
        rate
      - With vin held over three 1 us cycles, the delay in cycle 3 differs by up to 36 ns
@@ -313,8 +332,11 @@ Review at the second landing, R18 to R25
      - high
      - delay.variation_ps is read in the third of three cycles at 1 MS/s from a settled
        reset (fracdelay-sizer architecture, How each figure is measured).
-     - Not covered yet. The issue "Comparator: a topology that holds its delay across
-       the range at 1 MS/s" holds it, with the pending row vtc:spec:delay_variation.
+     - The delay bench runs three 1 us cycles after a settled reset for each of its seven
+       inputs and reads cycle 3; its post-processing fails unless STOP rises in every
+       cycle and is low at each START (fracdelay_sizer/delay.py, tests/test_delay.py).
+       Cycle 1 and cycle 3 differ by at most 1 ps for vtc_comparator at A, mid-span and B
+       at the five corners (Comparator candidates (runs/comparator-topology.md)).
 
 Cases from a second review of the plan
 --------------------------------------

@@ -222,9 +222,9 @@ def test_garbled_waveform_fails(tmp_path, inputs):
         wakeup.wakeup(tmp_path, inputs)
 
 
-# An ideal cell in the wake-up deck: 2.4 uA into 1.02 pF, scaled by 1 - 0.4 exp(-t / 2 us) as a bias that
-# settles, and reset through 1 mS while START is low. The run takes reltol=1e-5, because at 1e-4 single
-# cycles of this cell scatter by 0.03 mV at B.
+# An ideal cell in the wake-up deck: 2.4 uA into 1 pF and the bench's comparator capacitor, scaled by
+# 1 - 0.4 exp(-t / 2 us) as a bias that settles, and reset through 1 mS while START is low. The run takes
+# reltol=1e-5, because at 1e-4 single cycles of this cell scatter by 0.03 mV at B.
 IDEAL_CELL = """.subckt vtc_ramp vdd vss ibias start ramp
 rbias ibias vss 1meg
 cramp ramp vss 1p
@@ -247,14 +247,14 @@ def ideal_run(tmp_path_factory):
 
 
 def test_ideal_cell_in_the_deck_against_hand_value(ideal_run, inputs):
-    # At the last cycle's B (294.8 ns at 2.353 V/us) cycle k lies
-    # 0.4 x 2.353 V/us x 2 us x (1 - exp(-0.1474)) exp(-(9 + k) / 2) below it: 1.739 mV at cycle 1,
-    # 0.639 mV at cycle 3 and 0.388 mV at cycle 4.
+    # The bench adds the comparator's 38 fF to the cell's 1 pF, so at the last cycle's B (300.1 ns at
+    # 2.312 V/us) cycle k lies 0.4 x 2.312 V/us x 2 us x (1 - exp(-0.1500)) exp(-(9 + k) / 2) below it:
+    # 1.737 mV at cycle 1, 0.639 mV at cycle 3 and 0.388 mV at cycle 4.
     result = wakeup.wakeup(ideal_run, inputs, 20)
     assert result.cycles_to_settle == 4
-    assert result.first_cycle_error_mv == pytest.approx(-1.739, rel=0.01)
+    assert result.first_cycle_error_mv == pytest.approx(-1.737, rel=0.01)
     assert result.errors_mv[2] == pytest.approx(-0.639, rel=0.01)
-    assert result.b_time_ns == pytest.approx(294.8, abs=0.5)
+    assert result.b_time_ns == pytest.approx(300.1, abs=0.5)
 
 
 def test_command_line_on_a_run_folder(ideal_run):
@@ -263,7 +263,7 @@ def test_command_line_on_a_run_folder(ideal_run):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert lines["cycles_to_settle"] == "4"
-    assert float(lines["first_cycle_error_mv"]) == pytest.approx(-1.739, rel=0.01)
+    assert float(lines["first_cycle_error_mv"]) == pytest.approx(-1.737, rel=0.01)
     assert set(lines) == {"cycles_to_settle", "first_cycle_error_mv", "last_cycles_spread_mv", "b_time_ns"}
 
 

@@ -78,9 +78,49 @@ def one(task):
     return corner.name, vin, trip_offset(sweep, stop, vin, corner.vdd)
 
 
+CURRENTS = """currents of vtc_comparator at tt, ramp and vin at mid-span
+{models}
+.temp {temp}
+.include {params}
+.include {ramp}
+.include {comparator}
+vdd v_dd 0 {vdd}
+ib ibias 0 {{ibias_a}}
+vstart start 0 0
+vin vin 0 {vin}
+vsweep sweep 0 {vin}
+xramp v_dd 0 ibias start ramp vtc_ramp
+xdut v_dd 0 ibias vin sweep stop vtc_comparator
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+def currents(corner, vin, work):
+    """Drain current of every transistor of the comparator at one corner, with the ramp input at vin."""
+    netlist = (ROOT / "cells/vtc_comparator/vtc_comparator.spice").read_text()
+    devices = [(line.split()[0], line.split()[5]) for line in netlist.splitlines()
+               if line.startswith("x") and "sg13_lv_" in line]
+    prints = "\n".join(f"let i_{name[1:]} = 1e6 * @n.xdut.{name}.n{model}[ids]\nprint i_{name[1:]}"
+                        for name, model in devices)
+    deck = CURRENTS.format(models="\n".join(kit.model_lines(corner)), temp=corner.temp, vdd=corner.vdd,
+                           params=ROOT / "build/cells/vtc_params.spice", ramp=ROOT / "cells/vtc_ramp/vtc_ramp.spice",
+                           comparator=ROOT / "cells/vtc_comparator/vtc_comparator.spice", vin=vin, prints=prints)
+    figures = ngspice.run(deck, Path(work) / f"currents_{corner.name}")
+    missing = [name for name, _ in devices if f"i_{name[1:]}" not in figures]
+    if missing:
+        raise TripError(f"no current printed for {', '.join(missing)}")
+    return {name[1:]: figures[f"i_{name[1:]}"] for name, _ in devices}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trip.py")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--currents", action="store_true", help="also print every device's current at tt, mid-span")
     parser.add_argument("--work", default=str(ROOT / "build" / "comparator-trip"))
     arguments = parser.parse_args(argv)
     numbers = paper.from_inputs(sizing.load_inputs(ROOT / "sizing/vtc.toml")["converter"])
@@ -99,6 +139,16 @@ def main(argv=None):
         offsets = [1000 * offset for name, _, offset in results if name == corner.name]
         print(f"| {corner.name} | " + " | ".join(f"{offset:+.3f}" for offset in offsets)
               + f" | {max(offsets) - min(offsets):.3f} |")
+    if arguments.currents:
+        typical = next(corner for corner in corners if corner.name == "tt")
+        try:
+            values = currents(typical, inputs[1], arguments.work)
+        except (TripError, ngspice.SimulationError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print("\n| Device | Current at tt, mid-span (uA) |\n|---|---|")
+        for name, value in values.items():
+            print(f"| {name} | {abs(value):.3f} |")
     return 0
 
 

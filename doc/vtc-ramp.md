@@ -68,7 +68,7 @@ The paper steers the current with a series switch M1 between the cascode and the
 
 `make size` writes every step with its equation and reason into build/sizing/vtc_ramp.json. The sizing table (Sizing of vtc_ramp, doc/vtc-ramp-sizing.md) is written from that file by `make netlists` together with the netlist, and `make bless` copies both into place. Sign-off holds the committed table equal to a rebuild, as it does the netlist.
 
-The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 20 fF for the comparator and 49 fF for the devices and wiring, which was chosen so that the extracted slope lands on 2.4 V/us at tt. The headroom check takes V_R and 2I/gm of m3 and m4 at gm/ID of 25 and 14 (293 mV against the 446 mV between B and the lowest supply). The resistors are sized from V_R, the unit current and the filter pole with the kit's body model (R = 1360 ohm/sq times l / (w - 0.08 um) plus 80 ohm um / w at each end), and a resistor longer than 12 um is drawn as equal straight pieces in series.
+The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 38 fF for the comparator and 49 fF for the devices and wiring. The 49 fF was chosen so that the extracted slope lands on 2.4 V/us at tt, and the 38 fF is what vtc_comparator adds before its crossing, from the A-to-B time of the delay bench on the schematic at tt (247.71 ns against 244.66 ns with 20 fF in the ramp bench, at commit 782a773). The headroom check takes V_R and 2I/gm of m3 and m4 at gm/ID of 25 and 14 (293 mV against the 446 mV between B and the lowest supply). The resistors are sized from V_R, the unit current and the filter pole with the kit's body model (R = 1360 ohm/sq times l / (w - 0.08 um) plus 80 ohm um / w at each end), and a resistor longer than 12 um is drawn as equal straight pieces in series.
 
 The cascode bias branch ([cascode_bias] in sizing/vtc.toml), the end-of-ramp devices ([end_of_ramp]), m6's width fraction, V_R and c2 are design choices. They were set by the simulations of Noise repair of the ramp generator and of the saturation table below, and the table-based sizing will take them over. The reset switch (2/0.13 um) and the inverter are design choices too.
 
