@@ -289,5 +289,5 @@ def test_unknown_candidate_is_refused(tmp_path):
 
 def test_every_candidate_has_a_reason_and_a_unique_name():
     names = [candidate.name for candidate in study.CANDIDATES]
-    assert len(names) == len(set(names)) == 33
+    assert len(names) == len(set(names)) == 34
     assert all(candidate.reason for candidate in study.CANDIDATES)
