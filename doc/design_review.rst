@@ -321,9 +321,9 @@ Review at the second landing, R18 to R25
        signoff/vtc.toml delay --schematic --samples 0` at commit 8a98f47): 114 to 324 ps
        (ss_cold worst), with delays of 31 to 40 ns. The candidates tried on the way, with
        their failures, are in Comparator candidates (runs/comparator-topology.md). In 20
-       mismatch samples at tt the variation reaches 1.3 to 1.65 ns, so
-       vtc:spec:delay_variation_mismatch/schematic stays open, and the layout does not
-       exist yet.
+       mismatch samples at tt the variation reaches 1313 ps, 9 of them over 488 ps, so
+       vtc:spec:delay_variation_mismatch/schematic stays open (Comparator offset under
+       mismatch (runs/comparator-mismatch.md)), and the layout does not exist yet.
    * - R25, a delay bench started from an operating point does not see the conversion
        rate
      - With vin held over three 1 us cycles, the delay in cycle 3 differs by up to 36 ns

@@ -14,9 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SPAN_V = 0.04
 STEP_V = 0.05e-3
 
-DECK = """trip of vtc_comparator at {name}
-{models}
-.temp {temp}
+# the comparator biased from vtc_ramp held in reset, with its ramp input on a source of its own
+CIRCUIT = """.temp {temp}
 .include {params}
 .include {ramp}
 .include {comparator}
@@ -27,7 +26,9 @@ vin vin 0 {vin}
 vsweep sweep 0 {vin}
 xramp v_dd 0 ibias start ramp vtc_ramp
 xdut v_dd 0 ibias vin sweep stop vtc_comparator
-.control
+"""
+
+DECK = "trip of vtc_comparator at {name}\n{models}\n" + CIRCUIT + """.control
 set num_threads=1
 dc vsweep {low} {high} {step}
 wrdata trip.txt v(stop)
@@ -78,20 +79,7 @@ def one(task):
     return corner.name, vin, trip_offset(sweep, stop, vin, corner.vdd)
 
 
-CURRENTS = """currents of vtc_comparator at tt, ramp and vin at mid-span
-{models}
-.temp {temp}
-.include {params}
-.include {ramp}
-.include {comparator}
-vdd v_dd 0 {vdd}
-ib ibias 0 {{ibias_a}}
-vstart start 0 0
-vin vin 0 {vin}
-vsweep sweep 0 {vin}
-xramp v_dd 0 ibias start ramp vtc_ramp
-xdut v_dd 0 ibias vin sweep stop vtc_comparator
-.control
+CURRENTS = "currents of vtc_comparator at tt, ramp and vin at mid-span\n{models}\n" + CIRCUIT + """.control
 set num_threads=1
 op
 {prints}

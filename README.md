@@ -34,12 +34,12 @@ Each step reads the files of the step before it and writes its own under build/.
 | Step | Command | Writes |
 |---|---|---|
 | Lookup tables | `make lut` (`JOBS=N` sweeps N at once, by default one per core) | build/lut/{device}_{process}_{temp}.npz, 30 tables |
-| Sizing | `make size` | build/sizing/vtc_ramp.json, every device with the reasoning behind it |
-| Netlists | `make netlists` | build/cells/vtc_ramp.spice, the bench parameters build/cells/vtc_params.spice and the sizing table build/doc/vtc-ramp-sizing.md |
-| Layout | `make layout` | build/gds/vtc_ramp.gds |
+| Sizing | `make size` | build/sizing/vtc_ramp.json and vtc_comparator.json, every device with the reasoning behind it, and vtc.json, the converter made of the two |
+| Netlists | `make netlists` | build/cells/vtc_ramp.spice, vtc_comparator.spice and vtc.spice, the bench parameters build/cells/vtc_params.spice and the sizing tables build/doc/vtc-ramp-sizing.md and vtc-comparator-sizing.md |
+| Layout | `make layout` | build/gds/vtc_ramp.gds; the comparator and the converter are not laid out yet, so benches that use them run on their schematics |
 | Sign-off | `make signoff` | build/signoff/vtc/report.json |
 
-The netlists under cells/ and the sizing table in doc/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.
+The netlists under cells/ and the sizing tables in doc/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.
 
 ## Repository
 
