@@ -53,7 +53,7 @@ Design review of the plan, R1 to R12
      - The delay bench on the schematic (benches/vtc/delay.sp, `signoff sim` at commit
        8a98f47): STOP rises in every cycle at vin = A at sf_hot (37.28 ns in cycle 3) and
        at vin = B at ss_cold (31.68 ns). The margins at both ends at the five corners,
-       least 6 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold), are in the
+       least 7 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold), are in the
        comparator's design note (doc/vtc-comparator.md). Mismatch was not run on the
        margins. The check from the tables waits for the issue "Sizing from the tables".
    * - R4, the time from START to B did not fit the coarse counter

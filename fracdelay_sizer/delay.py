@@ -160,17 +160,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--inputs", default="sizing/vtc.toml")
     arguments = parser.parse_args(argv)
-    if not arguments.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = delay(arguments.folder, sizing.load_inputs(arguments.inputs))
-    except (DelayError, measure.MeasureError, sizing.SizingError, paper.InputError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(arguments.folder, lambda: delay(arguments.folder, sizing.load_inputs(arguments.inputs)),
+                                 (DelayError, measure.MeasureError))
 
 
 if __name__ == "__main__":

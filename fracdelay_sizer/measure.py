@@ -151,23 +151,30 @@ FIGURES = {
 }
 
 
+def print_figures(folder, compute, errors):
+    """Prints the figures of a bench's run folder as name = value lines, or the error; returns the exit code."""
+    if not folder:
+        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = compute()
+    except (*errors, sizing.SizingError, paper.InputError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fracdelay_sizer.measure")
     parser.add_argument("bench", choices=sorted(FIGURES))
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--inputs", default="sizing/vtc.toml")
     arguments = parser.parse_args(argv)
-    if not arguments.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = FIGURES[arguments.bench](arguments.folder, sizing.load_inputs(arguments.inputs))
-    except (MeasureError, sizing.SizingError, paper.InputError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(arguments.folder, lambda: FIGURES[arguments.bench](arguments.folder,
+                                                                           sizing.load_inputs(arguments.inputs)),
+                         (MeasureError,))
 
 
 if __name__ == "__main__":

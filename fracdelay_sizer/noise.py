@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, measure, paper, sizing
+from . import benches, measure, sizing
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -222,17 +222,8 @@ def main(argv=None):
     parser.add_argument("--inputs", default="sizing/vtc.toml")
     parser.add_argument("--temp", type=float, help="temperature in deg C, SIGNOFF_TEMP by default")
     arguments = parser.parse_args(argv)
-    if not arguments.folder:
-        print("error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = ramp_noise(arguments.folder, sizing.load_inputs(arguments.inputs), temperature(arguments.temp))
-    except (NoiseError, sizing.SizingError, paper.InputError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(arguments.folder, lambda: ramp_noise(arguments.folder, sizing.load_inputs(arguments.inputs),
+                                                                      temperature(arguments.temp)), (NoiseError,))
 
 
 if __name__ == "__main__":

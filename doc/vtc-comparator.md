@@ -18,7 +18,7 @@ vtc_comparator raises STOP when the ramp passes vin. It keeps the paper's subthr
 
 The sizes are design choices for now, in the table [comparator] of sizing/vtc.toml. `make size` turns them into currents and resistor lengths (doc/vtc-comparator-sizing.md), and `make netlists` writes vtc_comparator and the converter vtc, which is vtc_ramp and vtc_comparator with the ports of the architecture.
 
-The sizing counts its currents from the 0.5 uA of mb, but the copy mnb to mnp runs 40 % high at tt, because mnp's drain sits 0.6 V above mnb's. Everything biased from vbp follows it. At tt with the ramp input and vin at mid-span (`runs/comparator-trip/trip.py --currents` at commit 8a98f47) the tail carries 1.42 uA, each side of the pair 0.71 uA, the common-gate devices 2.23 uA and the common-source stage 1.52 uA, against 1.0, 0.5, 1.25 and 1.0 uA in the sizing. The fold nodes then sit at about 25 mV (2.94 uA through 8.6 kOhm) instead of 15 mV. The figures below are those of the circuit as it is.
+The sizing counts its currents from the 0.5 uA of mb, but the copy mnb to mnp runs nearly 40 % high at tt, because mnp's drain sits 0.6 V above mnb's. Everything biased from vbp follows it. At tt with the ramp input and vin at mid-span (`runs/comparator-trip/trip.py --currents` at commit 04abe8d) the tail carries 1.42 uA, each side of the pair 0.71 uA, the common-gate devices 2.23 uA and the common-source stage 1.52 uA, against 1.0, 0.5, 1.25 and 1.0 uA in the sizing. The fold nodes then sit at about 25 mV (2.94 uA through 8.6 kOhm) instead of 15 mV. The figures below are those of the circuit as it is.
 
 ## Operation
 
@@ -59,7 +59,7 @@ The window margins are the pair's drain-source voltage over its saturation volta
 | sf_hot | 41 | 225 | 9.84 |
 | fs_cold | 291 | 48 | 9.20 |
 
-The window is narrow at both ends. Between ss_cold and ff_hot a 100/0.13 um pMOS at 0.5 uA goes from 362 to 72 mV of source-gate voltage, and the pair's and the tail's saturation voltages take another 243 mV out of the 446 mV between B and the 1.14 V supply. That leaves about 40 mV for the fold nodes and both margins together, which is why fr and fv sit so low. A longer pair narrows the spread (about 200 mV at L = 1 um) but brings back the capacitance that follows the input.
+The window is narrow at both ends. Between ss_cold and ff_hot the pair's source-gate voltage falls by more than the fold nodes and the two margins can share within the 446 mV between B and the 1.14 V supply, which is why fr and fv sit so low. The 1 um pairs of the candidate study kept 38 to 59 mV at the bottom with the fold nodes at 60 to 80 mV, but brought back the capacitance that follows the input.
 
 The static trip point, from a DC sweep of the ramp input with vin held and the bias from vtc_ramp in reset (`runs/comparator-trip/trip.py` at commit 8a98f47), lies above vin at every corner, so STOP always fires after the crossing.
 
