@@ -57,3 +57,40 @@ The fifteen runs take 235 s of ngspice on one core, or 3.9 core-minutes, of whic
 | `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 156.4 s (278 s of CPU) | spec 155, drc 16, pex 7, lvs 2 |
 
 Both whole runs were made at commit 0f90c7a with nothing else running, against the 20 minutes that fracdelay-sizer architecture (section Budgets) allows `signoff run vtc` on 8 cores.
+
+## With the comparator's delay bench
+
+The delay bench runs the converter vtc on its schematic, seven transients of about 2.8 to 2.9 us each in one deck, at the five corners and in 20 mismatch samples at tt. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py --samples 1`, with the script as committed with this section, which now also times the delay bench and its post-processing (fracdelay_sizer.delay) and the first N mismatch samples. It ran on the decks of `taskset -c 0,1 signoff run signoff/vtc.toml`, started at commit 7b5b515 and ended at 229ab29, two commits whose decks, netlists and layout are the same. Nothing else ran on the machine.
+
+| Bench | Corner | ngspice (s) | post-processing (s) |
+|---|---|---|---|
+| ramp | tt | 14.39 | 0.41 |
+| ramp | ss_cold | 14.96 | 0.40 |
+| ramp | ff_hot | 13.74 | 0.35 |
+| ramp | sf_hot | 13.05 | 0.38 |
+| ramp | fs_cold | 11.08 | 0.28 |
+| reset | tt | 39.24 | 0.43 |
+| reset | ss_cold | 38.72 | 0.42 |
+| reset | ff_hot | 32.79 | 0.30 |
+| reset | sf_hot | 28.89 | 0.29 |
+| reset | fs_cold | 37.35 | 0.40 |
+| noise | tt | 6.38 | 0.43 |
+| noise | ss_cold | 6.46 | 0.38 |
+| noise | ff_hot | 5.69 | 0.41 |
+| noise | sf_hot | 5.07 | 0.44 |
+| noise | fs_cold | 7.41 | 0.44 |
+| delay | tt | 40.66 | 0.31 |
+| delay | ss_cold | 40.96 | 0.36 |
+| delay | ff_hot | 27.58 | 0.38 |
+| delay | sf_hot | 47.04 | 0.43 |
+| delay | fs_cold | 43.77 | 0.49 |
+| delay | tt_sample_1 | 44.11 | 0.47 |
+
+The five corners of the delay bench take 200 s of ngspice on one core. Taking every sample as long as the one timed, the 20 samples add about 880 s, so the delay bench is about 18 core-minutes of the 23 that the whole sign-off simulates. The other three benches took from 5 % less to 39 % more time than in the table above, run by run, with the same decks apart from the ramp MIM, which is trimmed 0.2 um smaller for the comparator's 38 fF. Absolute times drift on this machine, so only the delay bench's share should be read from these figures.
+
+| Run | Cores | Wall time | Checks (s) |
+|---|---|---|---|
+| `signoff run signoff/vtc.toml` | 8 | 224.9 s (1655 s of CPU) | spec 223, drc 16, pex 4, lvs 2 |
+| `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 743.4 s (1436 s of CPU) | spec 741, drc 24, pex 10, lvs 2 |
+
+The 8-core run was made at commit 7b5b515 and the 2-core run as said above, each with nothing else running. Against the budgets of fracdelay-sizer architecture (section Budgets), `signoff run vtc` takes 3.7 of its 20 minutes on 8 cores, and on two cores the sign-off alone now takes 12.4 of the 60 minutes that CI may take.
