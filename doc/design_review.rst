@@ -136,7 +136,8 @@ Design review of the plan, R1 to R12
      - medium
      - Run times measured and recorded, with a run pinned to two cores.
      - Run time of the converter's benches and of the sign-off run
-       (runs/ramp-bench-timing.md).
+       (runs/ramp-bench-timing.md). With the delay bench, `signoff run` took 225 s on 8
+       cores and 743 s pinned to two (at commits 7b5b515 and 229ab29).
 
 Review at the first landing, R13 to R17
 ---------------------------------------
