@@ -60,8 +60,12 @@ def test_main_fails_when_a_sample_fails(monkeypatch, tmp_path, capsys):
         return [offset.Sample(variant, seed, 1e-3 * seed, 1e-3 * seed) if seed != 2
                 else offset.Sample(variant, seed, error="no trip") for variant, seed, *_ in tasks]
 
+    # the bench parameters are a build product, which a clean checkout has not made yet
+    params = tmp_path / "vtc_params.spice"
+    params.write_text("* bench parameters\n")
+    monkeypatch.setattr(offset, "PARAMS", params)
     monkeypatch.setattr(offset, "simulate", simulate)
-    assert offset.main(["--samples", "3", "--work", str(tmp_path)]) == 1
+    assert offset.main(["--samples", "3", "--work", str(tmp_path / "work")]) == 1
     captured = capsys.readouterr()
     assert "| committed | 3 | 1 (seeds 2) |" in captured.out
     assert f"error: {len(offset.VARIANTS)} of {3 * len(offset.VARIANTS)} samples failed" in captured.err
