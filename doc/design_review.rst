@@ -295,19 +295,30 @@ Review at the second landing, R18 to R25
      - The pMOS fingers that vtc_ramp draws carry 6.4 to 8.2 % less current per um than
        the tables at the same gm/ID, so half of the prediction check's 15 % is gone.
      - medium
-     - Tables of the fingers that are drawn, checked within 1 % at every device of the
-       sized cell.
-     - Not covered yet. The issue "Lookup tables for the fingers that are drawn, the
-       second draw's survivors, and the review table" holds it.
+     - Tables with five finger widths, 0.3, 0.5, 1, 2 and 5 um, interpolated on log W,
+       since at fixed bias an nMOS finger of 5 um carries up to 2.1 times the current
+       per um of a 1 um finger and a 0.3 um finger 0.6 to 1.3 times. The lengths run to
+       8 um.
+     - Every one of the 22 transistors of vtc_ramp at its own finger width, length and
+       operating point at tt, 27 C agrees with an ngspice operating point of that finger
+       within 1 % in id, gm and gds, the worst -0.145 % in gds of M3, where the 1 um
+       table was 6 to 24 % off in id (Lookup tables at the fingers that are drawn
+       (runs/lut-fingers.md), ``runs/lut-fingers/fingers.py`` at the commit that adds the
+       finger axis). tests/test_lut_kit.py repeats it at a 0.4 um and a 3.61 um finger.
+       The other corners were not run. The model's figures against the specification
+       and the pMOS slope of 89.2 mV/dec at 1 um are in the same report.
    * - R23, a second mutation draw
      - Of 30 mutants drawn with seed 20261221 at commit 40d6a82, seven survivors change
        behaviour. Further limits have no case just past them, and a netlist that is not
        text raises a bare UnicodeDecodeError.
      - medium
-     - Tests that kill the seven and hold the limits.
-     - Not covered yet. The issue "Lookup tables for the fingers that are drawn, the
-       second draw's survivors, and the review table" holds it, and the survivors are
-       the locked pending row review:mutants.
+     - Tests that kill the seven and hold the limits. The waveform reader now refuses a
+       time that repeats, and parasitics raises its own error for a netlist that is not
+       text.
+     - Each of the seven survivors fails a test (Mutants that survived the draw of R16
+       (runs/mutants.md), The draw of R23). The limits of lut.py, measure.py and
+       parasitics.py have a case just inside and just past in tests/test_lut.py,
+       tests/test_measure.py, tests/test_reset.py and tests/test_parasitics.py.
    * - R24, the paper's plain comparator misses the delay row by 20 to 100 times
      - Built from kit devices, the plain stage's delay is 60 to 250 ns, set by the
        loads' gate capacitance, and varies by 8.6 to 102 ns from A to B against 488 ps.

@@ -29,7 +29,7 @@ def tables_step(arguments):
 
 def lookup(arguments):
     table = lut.load(arguments.device, arguments.process, arguments.temp, Path(arguments.build) / "lut")
-    point = table.design(arguments.gm_id, arguments.length, arguments.vds, arguments.vsb)
+    point = table.design(arguments.gm_id, arguments.finger, arguments.length, arguments.vds, arguments.vsb)
     for name, value in point.items():
         print(f"{name} = {value:.6g} {lut.FIGURES[name]}".rstrip())
 
@@ -120,6 +120,7 @@ def main(argv=None):
     query.add_argument("process")
     query.add_argument("temp", type=float)
     query.add_argument("--gm-id", type=float, required=True, help="gm/ID in 1/V")
+    query.add_argument("--finger", type=float, required=True, help="width of one finger in um")
     query.add_argument("--length", type=float, required=True, help="L in um")
     query.add_argument("--vds", type=float, required=True, help="VDS in V, a magnitude for the pMOS")
     query.add_argument("--vsb", type=float, default=0.0, help="VSB in V, a magnitude for the pMOS")

@@ -10,11 +10,10 @@ import time
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
-from functools import partial
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator, make_interp_spline
+from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
 
 from . import __version__, kit, ngspice
@@ -23,7 +22,7 @@ from .netlist import environment
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 # Table format; a table of another version is rebuilt, never read
-FORMAT = 1
+FORMAT = 2
 
 # Stored quantity: (ngspice operating-point values that add up to it, unit per um of width, interpolated on its
 # logarithm). PSP's cgg, cgs, cgd and cdd are intrinsic, so the overlap capacitances and the drain junction of
@@ -42,7 +41,7 @@ QUANTITIES = {
     "sfl": (("sfl",), "A^2/Hz/um at 1 Hz", True),
 }
 OPERATING = tuple(dict.fromkeys(name for names, _, _ in QUANTITIES.values() for name in names))
-AXES = ("length_um", "vsb", "vds", "vgs")
+AXES = ("finger_um", "length_um", "vsb", "vds", "vgs")
 # Figures of Table.design
 FIGURES = {"vgs": "V", "gm_id": "1/V", "id_per_um": "A/um", "gm_gds": "", "ft_hz": "Hz",
            **{f"{name}_per_um": QUANTITIES[name][1] for name in ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")},
@@ -55,28 +54,49 @@ class LutError(RuntimeError):
 
 @dataclass(frozen=True)
 class Grid:
-    vgs_step: float = 0.02
-    vgs_stop: float = 1.26
-    # VDS in 20 mV and 15 lengths, finer than the architecture's 60 mV and eight lengths, because gds at the
-    # weak-inversion knee near 0.1 V and the current between 0.13 and 0.18 um missed 1 % on the coarser grid
-    vds_step: float = 0.02
-    vds_stop: float = 1.26
+    # VGS and VDS in pieces of (first, last, step): 20 mV through weak inversion and the saturation knee, where
+    # gds missed 1 % on 60 mV steps, and coarser elsewhere to keep the sweep short. VDS starts at the first step,
+    # since the current is zero at VDS = 0.
+    vgs: tuple = ((0.0, 0.16, 0.04), (0.18, 0.7, 0.02), (0.74, 1.26, 0.04))
+    vds: tuple = ((0.02, 0.42, 0.02), (0.48, 1.26, 0.06))
     vsb: tuple = (0.0, 0.15, 0.3, 0.45, 0.6)
-    lengths_um: tuple = (0.13, 0.14, 0.15, 0.17, 0.2, 0.24, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
+    lengths_um: tuple = (0.13, 0.14, 0.15, 0.17, 0.2, 0.24, 0.3, 0.36, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
+    # Finger widths, interpolated on log W. At fixed bias a 5 um nMOS finger carries up to 2.1 times the current
+    # per um of a 1 um finger, and a 0.3 um finger 0.6 to 1.3 times.
+    fingers_um: tuple = (0.3, 0.5, 1.0, 2.0, 5.0)
+
+    def __post_init__(self):
+        for name in ("vgs", "vds"):
+            for first, last, step in self.pieces(name):
+                if step <= 0 or last < first or abs((last - first) / step - round((last - first) / step)) > 1e-6:
+                    raise LutError(f"grid: the {name} piece {first:g} to {last:g} V in {step:g} V steps does not "
+                                   "end on a step")
+        for name in AXES:
+            if np.any(np.diff(self.axis(name)) <= 0):
+                raise LutError(f"grid: the {name} axis does not rise")
 
     def axis(self, name):
+        if name == "finger_um":
+            return np.array(self.fingers_um)
         if name == "length_um":
             return np.array(self.lengths_um)
         if name == "vsb":
             return np.array(self.vsb)
-        step, stop = (self.vgs_step, self.vgs_stop) if name == "vgs" else (self.vds_step, self.vds_stop)
-        return np.round(np.arange(round(stop / step) + 1) * step, 6)
+        return np.concatenate([piece_values(piece) for piece in self.pieces(name)])
+
+    def pieces(self, name):
+        return self.vgs if name == "vgs" else self.vds
 
     def shape(self):
         return tuple(len(self.axis(name)) for name in AXES)
 
     def as_dict(self):
         return {name: self.axis(name).tolist() for name in AXES}
+
+
+def piece_values(piece):
+    first, last, step = piece
+    return np.round(first + np.arange(round((last - first) / step) + 1) * step, 6)
 
 
 GRID = Grid()
@@ -162,59 +182,106 @@ def kit_hash(section="mos_tt", kit_name=kit.KIT):
 
 # Sweep
 
-def deck(request, grid=GRID, folder=None):
+def deck(request, finger_um, grid=GRID, folder=None):
     vectors = [f"@n.xl{index}.{model(request.device)}[{name}]"
                for index in range(len(grid.lengths_um)) for name in OPERATING]
+    sign = polarity(request.device)
+    sweeps = [(f"{sign * gate[0]:g} {sign * gate[1]:g} {sign * gate[2]:g}",
+               f"{sign * drain[0]:g} {sign * drain[1]:g} {sign * drain[2]:g}")
+              for drain in grid.vds for gate in grid.vgs]
     return environment().get_template("lut.sp.j2").render(
-        device=request.device, section=request.section, temp=f"{request.temp:g}", sign=polarity(request.device),
+        device=request.device, section=request.section, temp=f"{request.temp:g}", sign=sign,
         models=kit.models(folder or kit.root()), lengths=[f"{length:g}" for length in grid.lengths_um],
-        vsb_values=grid.vsb, vectors=vectors, vgs_step=grid.vgs_step, vgs_stop=grid.vgs_stop,
-        vds_step=grid.vds_step, vds_stop=grid.vds_stop)
+        finger=f"{finger_um:g}", vsb_values=grid.vsb, vectors=vectors, sweeps=sweeps)
 
 
-def read_sweep(path, grid, sign):
-    """One VSB plane of a sweep: arrays of shape (lengths, VDS, VGS) for every quantity."""
-    vgs, vds = grid.axis("vgs"), grid.axis("vds")
-    columns = 3 + len(grid.lengths_um) * len(OPERATING)
+def sweep_pieces(grid):
+    """(index of the VDS piece, index of the VGS piece) in the order in which the deck runs them."""
+    return [(drain, gate) for drain in range(len(grid.vds)) for gate in range(len(grid.vgs))]
+
+
+def read_raw(path):
+    """{name: values} of a real ngspice binary raw file with one plot. ngspice wraps some operating-point
+    vectors in i() or v() by their unit, and the wrapper is dropped. spicelib reads the same files several
+    times slower, longer than the sweep itself."""
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise LutError(f"sweep result {path} can't be read: {error}") from None
-    if data.shape != (len(vgs) * len(vds), columns):
-        raise LutError(f"sweep result {path} holds {data.shape[0]} x {data.shape[1]} values, not "
-                       f"{len(vgs) * len(vds)} x {columns}")
+        content = Path(path).read_bytes()
+    except OSError as error:
+        raise LutError(f"sweep result {path} can't be read: {error.strerror}") from None
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise LutError(f"sweep result {path} is not a binary raw file")
+    header = content[:marker].decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        flags = fields["Flags"].split()
+    except (KeyError, ValueError):
+        raise LutError(f"sweep result {path} has a garbled header") from None
+    if "complex" in flags or count < 1:
+        raise LutError(f"sweep result {path} is not a real plot of one or more vectors")
+    names = [line.split("\t")[2] for line in header if re.match(r"^\t\d+\t\S+\t", line)]
+    if len(names) != count:
+        raise LutError(f"sweep result {path} names {len(names)} of its {count} vectors")
+    data = content[marker + len("Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise LutError(f"sweep result {path} holds {len(data)} bytes of values, not {8 * count * points}")
+    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    return {re.sub(r"^[iv]\((@.*)\)$", r"\1", name): values[:, index] for index, name in enumerate(names)}
+
+
+def read_sweep(path, grid, device, drain_piece, gate_piece):
+    """One piece of one VSB plane: arrays of shape (lengths, VDS values of the piece, VGS values of the piece)
+    for every quantity, from an ngspice binary raw file."""
+    vgs, vds = piece_values(grid.vgs[gate_piece]), piece_values(grid.vds[drain_piece])
+    sign = polarity(device)
+    names = [f"@n.xl{index}.{model(device)}[{name}]" for index in range(len(grid.lengths_um)) for name in OPERATING]
+    vectors = read_raw(path)
+    for name in ("v(g)", "v(d)", *names):
+        if name not in vectors:
+            raise LutError(f"sweep result {path} has no vector {name}")
+    gate, drain = vectors["v(g)"], vectors["v(d)"]
+    columns = np.stack([vectors[name] for name in names], axis=-1)
+    if columns.shape != (len(vgs) * len(vds), len(names)):
+        raise LutError(f"sweep result {path} holds {columns.shape[0]} points, not {len(vgs) * len(vds)}")
     # ngspice steps the first source fastest
-    if not np.allclose(sign * data[:, 1], np.tile(vgs, len(vds)), atol=1e-6):
+    if not np.allclose(sign * gate, np.tile(vgs, len(vds)), rtol=0, atol=1e-6):
         raise LutError(f"sweep result {path}: the gate voltages are not the grid's vgs")
-    if not np.allclose(sign * data[:, 2], np.repeat(vds, len(vgs)), atol=1e-6):
+    if not np.allclose(sign * drain, np.repeat(vds, len(vgs)), rtol=0, atol=1e-6):
         raise LutError(f"sweep result {path}: the drain voltages are not the grid's vds")
-    if not np.all(np.isfinite(data)):
+    if not np.all(np.isfinite(columns)):
         raise LutError(f"sweep result {path} holds values that are not finite")
-    values = data[:, 3:].reshape(len(vds), len(vgs), len(grid.lengths_um), len(OPERATING)).transpose(3, 2, 0, 1)
+    values = columns.reshape(len(vds), len(vgs), len(grid.lengths_um), len(OPERATING)).transpose(3, 2, 0, 1)
     operating = dict(zip(OPERATING, values))
     return {name: sum(operating[part] for part in parts) for name, (parts, _, _) in QUANTITIES.items()}
 
 
-def sweep(request, folder, grid=GRID):
-    """Runs one table's deck in its own folder and returns its arrays on the axes AXES."""
+def sweep(request, finger_um, folder, grid=GRID):
+    """Runs one finger width's deck in its own folder and returns its arrays on the axes AXES[1:]."""
     folder = Path(folder)
-    sign = polarity(request.device)
-    ngspice.run(deck(request, grid), folder, "sweep")
-    planes = []
-    for index in range(len(grid.vsb)):
-        path = folder / f"sweep_{index}.txt"
-        planes.append(read_sweep(path, grid, sign))
-        # The text is 20 times the size of the table; the deck and its log stay
-        path.unlink()
-    return {name: np.stack([plane[name] for plane in planes], axis=1) for name in QUANTITIES}
+    ngspice.run(deck(request, finger_um, grid), folder, "sweep")
+    vgs_index = np.cumsum([0] + [len(piece_values(piece)) for piece in grid.vgs])
+    vds_index = np.cumsum([0] + [len(piece_values(piece)) for piece in grid.vds])
+    arrays = {name: np.empty((len(grid.lengths_um), len(grid.vsb), len(grid.axis("vds")), len(grid.axis("vgs"))))
+              for name in QUANTITIES}
+    for plane in range(len(grid.vsb)):
+        for number, (drain, gate) in enumerate(sweep_pieces(grid)):
+            path = folder / f"sweep_{plane}_{number}.raw"
+            values = read_sweep(path, grid, request.device, drain, gate)
+            for name in QUANTITIES:
+                arrays[name][:, plane, vds_index[drain]:vds_index[drain + 1], vgs_index[gate]:vgs_index[gate + 1]] = values[name]
+            # The raw files are several times the size of the table; the deck and its log stay
+            path.unlink()
+    # per um of width, as the units say, except vth
+    return {name: value / finger_um if "/um" in QUANTITIES[name][1] else value for name, value in arrays.items()}
 
 
 def metadata(request, grid, digest):
     return {
         "device": request.device, "process": request.process, "section": request.section, "temp": request.temp,
-        "kit": kit.KIT, "kit_hash": digest, "width_um": 1.0, "axes": list(AXES), "grid": grid.as_dict(),
+        "kit": kit.KIT, "kit_hash": digest, "axes": list(AXES), "grid": grid.as_dict(),
         "units": {name: unit for name, (_, unit, _) in QUANTITIES.items()}
-        | {"length_um": "um", "vsb": "V", "vds": "V", "vgs": "V"},
+        | {"finger_um": "um", "length_um": "um", "vsb": "V", "vds": "V", "vgs": "V"},
         "ngspice": {name: list(parts) for name, (parts, _, _) in QUANTITIES.items()},
         "generator": f"fracdelay_sizer {__version__}, table format {FORMAT}",
     }
@@ -234,13 +301,10 @@ def table_path(folder, request):
     return Path(folder) / f"{request.name}.npz"
 
 
-def build_one(request, folder, grid, digest):
-    """Sweeps one table into folder; returns its path. Runs in a worker of the pool."""
-    start = time.monotonic()
-    arrays = sweep(request, Path(folder) / "work" / request.name, grid)
-    path = table_path(folder, request)
-    write(path, arrays, metadata(request, grid, digest))
-    return path, time.monotonic() - start
+def sweep_finger(request, finger_um, folder, grid):
+    """Sweeps one finger width of one table; runs in a worker of the pool."""
+    folder = Path(folder) / "work" / request.name / f"finger_{finger_um:g}"
+    return {name: value.astype(np.float32) for name, value in sweep(request, finger_um, folder, grid).items()}
 
 
 def progress(done, total, start, stream):
@@ -248,7 +312,7 @@ def progress(done, total, start, stream):
     left = elapsed / done * (total - done) if done else 0.0
     width = 30
     bar = "#" * round(width * done / total) + "." * (width - round(width * done / total))
-    line = f"lut [{bar}] {done}/{total} tables, {elapsed:.0f} s gone, {left:.0f} s left"
+    line = f"lut [{bar}] {done}/{total} sweeps, {elapsed:.0f} s gone, {left:.0f} s left"
     if stream.isatty():
         stream.write("\r" + line + ("\n" if done == total else ""))
     else:
@@ -274,15 +338,34 @@ def build(limits_path, folder, jobs=None, grid=GRID, force=False, kit_name=kit.K
                 pass
         todo.append(request)
 
+    # One job per finger width of every table, so that the pool's last round is short
     start = time.monotonic()
     built = []
+    jobs_total = len(todo) * len(grid.fingers_um)
     if todo:
-        progress(0, len(todo), start, stream)
+        progress(0, jobs_total, start, stream)
+        pending = {request: {} for request in todo}
         with ProcessPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-            futures = [pool.submit(build_one, request, folder, grid, digest) for request in todo]
+            futures = {pool.submit(sweep_finger, request, finger, folder, grid): (request, index)
+                       for request in todo for index, finger in enumerate(grid.fingers_um)}
+            done = 0
             for future in as_completed(futures):
-                built.append(future.result()[0])
-                progress(len(built), len(todo), start, stream)
+                request, index = futures[future]
+                try:
+                    pending[request][index] = future.result()
+                except BaseException:
+                    # the sweeps still queued would otherwise all run before the error shows
+                    pool.shutdown(wait=False, cancel_futures=True)
+                    raise
+                done += 1
+                progress(done, jobs_total, start, stream)
+                if len(pending[request]) == len(grid.fingers_um):
+                    fingers = pending.pop(request)
+                    arrays = {name: np.stack([fingers[index][name] for index in range(len(grid.fingers_um))])
+                              for name in QUANTITIES}
+                    path = table_path(folder, request)
+                    write(path, arrays, metadata(request, grid, digest))
+                    built.append(path)
     return built, len(wanted) - len(todo)
 
 
@@ -312,7 +395,7 @@ def read(request, folder, grid=GRID, digest=None, kit_name=kit.KIT):
         raise LutError(f"table {path}: its metadata is not a table of fields")
 
     expected = metadata(request, grid, digest or kit_hash(kit_name=kit_name))
-    for field in ("device", "process", "temp", "kit", "kit_hash", "generator", "width_um", "units", "ngspice"):
+    for field in ("device", "process", "section", "temp", "kit", "kit_hash", "generator", "axes", "units", "ngspice"):
         if meta.get(field) != expected[field]:
             raise LutError(f"table {path}: {field} is {meta.get(field)!r}, the request needs {expected[field]!r}")
     stored = meta.get("grid")
@@ -341,19 +424,23 @@ def load(device, process, temp, folder, grid=GRID, digest=None, kit_name=kit.KIT
     return Table(table_path(folder, request), arrays, meta, grid)
 
 
-def kronecker_solve(matrix, rhs, points, **unused):
-    """Solves the spline's interpolation conditions one axis at a time. The design matrix of a regular grid is
-    the Kronecker product of one matrix per axis, so this is exact, where the default iterative solver stops at
-    an absolute tolerance of 1e-6 and leaves several tenths of a percent at the grid points."""
-    coefficients = rhs.reshape(tuple(len(axis) for axis in points))
+def tensor_spline(points, values):
+    """Cubic not-a-knot spline through values on a regular grid, solved one axis at a time. The interpolation
+    conditions of a regular grid separate by axis, so this is exact. scipy's RegularGridInterpolator builds the
+    collocation matrix of the whole grid first, 12 GB for one table, and its iterative solver stops at an absolute
+    tolerance of 1e-6, which leaves several tenths of a percent at the grid points."""
+    knots = []
+    coefficients = values
     for index, axis in enumerate(points):
         spline = make_interp_spline(axis, coefficients, k=3, axis=index)
+        knots.append(spline.t)
         coefficients = np.moveaxis(spline.c, 0, index)
-    return coefficients.reshape(rhs.shape), 0
+    return NdBSpline(tuple(knots), coefficients, 3)
 
 
 class Table:
-    """One device at one process and temperature. Every value is per um of width."""
+    """One device at one process and temperature. Every value is per um of width, for a finger of the width
+    asked for."""
 
     def __init__(self, path, arrays, meta, grid):
         self.path = Path(path)
@@ -361,21 +448,18 @@ class Table:
         self.arrays = arrays
         self.meta = meta
         self.grid = grid
-        # The current is zero at VDS = 0, so lookups start at the first VDS step
-        vds = grid.axis("vds")
-        self.bounds = {"length_um": (grid.lengths_um[0], grid.lengths_um[-1]), "vsb": (grid.vsb[0], grid.vsb[-1]),
-                       "vds": (vds[1], vds[-1]), "vgs": (0.0, grid.axis("vgs")[-1])}
+        self.bounds = {name: (float(grid.axis(name)[0]), float(grid.axis(name)[-1])) for name in AXES}
         self._interpolator = None
 
     @property
     def interpolator(self):
-        # Built on first use, since it takes a few seconds
+        # Built on first use, since it takes several seconds
         if self._interpolator is None:
             grid = self.grid
-            points = (np.log(grid.axis("length_um")), grid.axis("vsb"), grid.axis("vds")[1:], grid.axis("vgs"))
-            values = np.stack([forward(name, self.arrays[name][:, :, 1:, :]) for name in QUANTITIES], axis=-1)
-            self._interpolator = RegularGridInterpolator(points, values, method="cubic",
-                                                         solver=partial(kronecker_solve, points=points))
+            points = (np.log(grid.axis("finger_um")), np.log(grid.axis("length_um")), grid.axis("vsb"),
+                      grid.axis("vds"), grid.axis("vgs"))
+            values = np.stack([forward(name, self.arrays[name]) for name in QUANTITIES], axis=-1)
+            self._interpolator = tensor_spline(points, values)
         return self._interpolator
 
     def check(self, axis, value):
@@ -384,45 +468,44 @@ class Table:
         outside = (value < low - 1e-9) | (value > high + 1e-9) | ~np.isfinite(value)
         if np.any(outside):
             bad = value[outside].flat[0] if value.ndim else float(value)
-            unit = "um" if axis == "length_um" else "V"
+            unit = "um" if axis in ("finger_um", "length_um") else "V"
             raise LutError(f"table {self.name}: {axis} = {bad:g} {unit} is outside the grid, {low:g} to {high:g} {unit}")
         return np.clip(value, low, high)
 
-    def at(self, length_um, vgs, vds, vsb=0.0):
-        """Every quantity at a bias point; arguments may be arrays of one shape."""
-        length_um, vgs, vds, vsb = np.broadcast_arrays(*(self.check(axis, value) for axis, value in
-                                                         (("length_um", length_um), ("vgs", vgs), ("vds", vds),
-                                                          ("vsb", vsb))))
-        points = np.stack([np.log(length_um), vsb, vds, vgs], axis=-1).reshape(-1, 4)
+    def at(self, finger_um, length_um, vgs, vds, vsb=0.0):
+        """Every quantity at a bias point of a finger finger_um wide; arguments may be arrays of one shape."""
+        arguments = (("finger_um", finger_um), ("length_um", length_um), ("vgs", vgs), ("vds", vds), ("vsb", vsb))
+        finger_um, length_um, vgs, vds, vsb = np.broadcast_arrays(*(self.check(axis, value) for axis, value in arguments))
+        points = np.stack([np.log(finger_um), np.log(length_um), vsb, vds, vgs], axis=-1).reshape(-1, 5)
         values = self.interpolator(points).reshape(length_um.shape + (len(QUANTITIES),))
         return {name: backward(name, values[..., index]) for index, name in enumerate(QUANTITIES)}
 
-    def gm_id(self, length_um, vgs, vds, vsb=0.0):
-        values = self.at(length_um, vgs, vds, vsb)
+    def gm_id(self, finger_um, length_um, vgs, vds, vsb=0.0):
+        values = self.at(finger_um, length_um, vgs, vds, vsb)
         return values["gm"] / values["id"]
 
-    def vgs_at(self, gm_id, length_um, vds, vsb=0.0):
+    def vgs_at(self, gm_id, finger_um, length_um, vds, vsb=0.0):
         """The VGS at which the device runs at gm/ID, on the side above its weak-inversion peak."""
         vgs = self.grid.axis("vgs")
-        curve = self.gm_id(length_um, vgs, vds, vsb)
+        curve = self.gm_id(finger_um, length_um, vgs, vds, vsb)
         peak = int(np.argmax(curve))
+        where = f"at W {finger_um:g} um, L {length_um:g} um, VDS {vds:g} V, VSB {vsb:g} V"
         if gm_id > curve[peak]:
-            raise LutError(f"table {self.name}: gm/ID {gm_id:g} /V is above the largest, {curve[peak]:.3g} /V, "
-                           f"at L {length_um:g} um, VDS {vds:g} V, VSB {vsb:g} V")
+            raise LutError(f"table {self.name}: gm/ID {gm_id:g} /V is above the largest, {curve[peak]:.3g} /V, {where}")
         below = np.nonzero(curve[peak:] <= gm_id)[0]
         if below.size == 0:
-            raise LutError(f"table {self.name}: gm/ID {gm_id:g} /V is below the smallest, {curve[-1]:.3g} /V, "
-                           f"on the vgs axis up to {vgs[-1]:g} V at L {length_um:g} um, VDS {vds:g} V")
+            raise LutError(f"table {self.name}: gm/ID {gm_id:g} /V is below the smallest, {curve[peak:].min():.3g} /V, "
+                           f"on the vgs axis up to {vgs[-1]:g} V {where}")
         high = peak + int(below[0])
         if high == peak:
             return float(vgs[peak])
-        return brentq(lambda value: float(self.gm_id(length_um, value, vds, vsb)) - gm_id,
+        return brentq(lambda value: float(self.gm_id(finger_um, length_um, value, vds, vsb)) - gm_id,
                       vgs[high - 1], vgs[high], xtol=1e-9)
 
-    def design(self, gm_id, length_um, vds, vsb=0.0):
+    def design(self, gm_id, finger_um, length_um, vds, vsb=0.0):
         """What a designer reads off at a gm/ID: the VGS, the current density and the figures per um of width."""
-        vgs = self.vgs_at(gm_id, length_um, vds, vsb)
-        values = {name: float(value) for name, value in self.at(length_um, vgs, vds, vsb).items()}
+        vgs = self.vgs_at(gm_id, finger_um, length_um, vds, vsb)
+        values = {name: float(value) for name, value in self.at(finger_um, length_um, vgs, vds, vsb).items()}
         return {
             "vgs": vgs,
             "gm_id": values["gm"] / values["id"],

@@ -53,8 +53,11 @@ def read_waveform(path, names):
         raise MeasureError(f"waveform {path} holds {time.size} points")
     if not all(np.all(np.isfinite(vector)) for vector in [time, *vectors]):
         raise MeasureError(f"waveform {path} holds values that are not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"waveform {path} has a time column that goes back")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0))
+        sense = "repeats" if steps[index] == 0 else "goes back"
+        raise MeasureError(f"waveform {path} has a time column that {sense} at {time[index + 1]:.6g} s")
     return time, vectors
 
 

@@ -29,9 +29,13 @@ def coupling(path):
     path = Path(path)
     if not path.is_file():
         raise ParasiticsError(f"extracted netlist {path} is missing")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise ParasiticsError(f"extracted netlist {path} is not text: {error}") from None
     found = defaultdict(float)
     cards = 0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0][0] not in "cC":
             continue

@@ -267,6 +267,28 @@ def test_metal2_wires_end_half_a_pad_past_their_tracks(cell):
         assert (box.left + half_pad) % TRACK == 0 and (box.right - half_pad) % TRACK == 0, box
 
 
+# Via1's Metal1 pad reaches 145 nm either side of its track. The taps' Metal1 starts 200 nm left of track 0 in
+# the inverter, but only 90 nm in the pair and 120 nm in the degenerated cell, where it also ends 25 nm short of
+# the pad on track 16.
+TAP_VIA_TRACKS = {"inverter": [0, 4, 8, 12], "pair": [4, 8, 12, 16, 20, 24, 28, 32, 36], "degenerated": [4, 8, 12]}
+
+
+def test_every_fourth_track_of_a_tap_has_a_via_to_its_bus(cell):
+    via1, metal2 = shapes(cell, "Via1"), shapes(cell, "Metal2")
+    index = cell.layout.layer(*cell.floorplan.kit.layers["Metal1.drawing"])
+    found = []
+    for instance in cell.top.each_inst():
+        pcell = cell.layout.cell(instance.cell_index)
+        if pcell.name.startswith(("ptap1", "ntap1")):
+            metal1 = db.Region(pcell.begin_shapes_rec(index)).transformed(instance.trans)
+            vias = via1 & metal1
+            assert (vias - metal2).is_empty(), pcell.name
+            centers = [via.bbox().center() for via in vias.each()]
+            assert {center.y for center in centers} == {metal1.bbox().center().y}, pcell.name
+            found.append(sorted(center.x for center in centers))
+    assert found == [[track * TRACK for track in TAP_VIA_TRACKS[cell.name]]] * 2
+
+
 def test_capacitor_plate_starts_where_placed(kit):
     templates = load_templates(kit)
     capacitor = Capacitor(Device("c1", "cmim", {"plus": "a", "minus": "b"}, 5.0, 5.0), templates)

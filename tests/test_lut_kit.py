@@ -14,9 +14,11 @@ spec = importlib.util.spec_from_file_location("hand", ROOT / "runs" / "lut-inter
 hand = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(hand)
 
-# Small grid that still holds hand.POINT
-GRID = lut.Grid(vgs_step=0.1, vgs_stop=0.6, vds_step=0.2, vds_stop=0.6, lengths_um=(0.13, 0.5, 1.0, 4.0))
+# Small grid that still holds hand.POINT, with two pieces on each voltage axis so that the point lies in the second
+GRID = lut.Grid(vgs=((0.0, 0.2, 0.1), (0.3, 0.6, 0.1)), vds=((0.2, 0.4, 0.2), (0.6, 0.8, 0.2)),
+                lengths_um=(0.13, 0.5, 1.0, 4.0))
 POINT = hand.POINT
+FINGER_LIMIT = 0.01
 
 
 def request(device):
@@ -27,11 +29,32 @@ def request(device):
 
 @pytest.mark.parametrize("device", lut.DEVICES)
 def test_sweep_puts_values_at_their_grid_point(device, tmp_path):
-    arrays = lut.sweep(request(device), tmp_path / "sweep", GRID)
-    index = hand.grid_index(GRID, POINT)
-    direct = hand.operating_point(request(device), POINT, tmp_path / "op")
+    # A 2 um finger, so that a value left for the whole finger is twice the density
+    width = 2.0
+    arrays = lut.sweep(request(device), width, tmp_path / "sweep", GRID)
+    # The sweep holds one finger width, so its arrays start at the length axis
+    index = hand.grid_index(GRID, POINT)[1:]
+    assert arrays["id"].shape == GRID.shape()[1:]
+    direct = hand.operating_point(request(device), POINT, tmp_path / "op", width_um=width)
     for name in lut.QUANTITIES:
-        assert arrays[name][index] == pytest.approx(direct[name], rel=1e-9), name
+        expected = direct[name] if name == "vth" else direct[name] / width
+        assert arrays[name][index] == pytest.approx(expected, rel=1e-9), name
+
+
+# Fingers between the widths of the finger axis
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_table_reads_fingers_between_its_widths(device, tmp_path):
+    point = hand.FINGER_POINTS[device]
+    table = hand.finger_table(request(device), hand.local_grid(point), tmp_path / "table")
+    for width in hand.FINGER_WIDTHS_UM:
+        direct = hand.operating_point(request(device), point, tmp_path / f"op_{width:g}", width_um=width)
+        looked_up = table.at(width, point["length_um"], point["vgs"], point["vds"], point["vsb"])
+        for name in hand.FINGER_COMPARED:
+            assert float(looked_up[name]) * width == pytest.approx(direct[name], rel=FINGER_LIMIT), (width, name)
+        # The 1 um finger's density is off by more than the limit, so the check sees a table that ignores W
+        unit = table.at(1.0, point["length_um"], point["vgs"], point["vds"], point["vsb"])
+        assert float(unit["id"]) * width != pytest.approx(direct["id"], rel=FINGER_LIMIT), width
 
 
 # Threshold of the process specification

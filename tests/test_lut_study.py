@@ -32,12 +32,25 @@ def test_drawn_points_keep_off_the_grid():
         # Rounding to 1 uV can land a point exactly OFF_GRID away, give or take float error
         assert distance >= study.OFF_GRID - 1e-12, axis
     assert points["vds"].min() >= study.VDS_MIN
+    assert 0.3 <= points["finger_um"].min() and points["finger_um"].max() <= 5.0
+    assert 0.13 <= points["length_um"].min() and points["length_um"].max() <= 8.0
 
 
-def test_drawn_lengths_come_from_the_list():
-    lengths = (0.13, 0.5, 4.0)
-    points = study.draw(np.random.default_rng(2), 300, lengths=lengths)
-    assert set(points["length_um"]) == set(lengths)
+@pytest.mark.parametrize("axis", ["length_um", "finger_um"])
+def test_axis_drawn_from_the_grid_and_the_rest_off_it(axis):
+    points = study.draw(np.random.default_rng(2), 400, on_grid=(axis,))
+    assert set(points[axis]) == set(lut.GRID.axis(axis))
+    for other in lut.AXES:
+        if other != axis:
+            distance = np.abs(points[other][:, None] - lut.GRID.axis(other)[None, :]).min()
+            assert distance >= study.OFF_GRID - 1e-12, other
+
+
+def test_widths_are_log_uniform():
+    # Half of a log-uniform draw lies below the geometric mean, sqrt(0.3 * 5) = 1.22 um; a uniform draw would put
+    # (1.22 - 0.3) / 4.7 = 20 % there
+    widths = study.draw(np.random.default_rng(4), 4000)["finger_um"]
+    assert np.mean(widths < np.sqrt(0.3 * 5.0)) == pytest.approx(0.5, abs=0.03)
 
 
 @pytest.mark.parametrize("count", [1, 99, 1000])
@@ -49,9 +62,41 @@ def test_same_seed_draws_the_same_points(count):
         assert not np.array_equal(first[axis], other[axis])
 
 
-def test_empty_length_list_fails():
-    with pytest.raises(ValueError):
-        study.draw(np.random.default_rng(3), 10, lengths=())
+def test_unknown_axis_fails():
+    with pytest.raises(StudyError, match="no axis 'width_um'"):
+        study.draw(np.random.default_rng(3), 10, on_grid=("width_um",))
+
+
+def test_empty_axis_fails():
+    with pytest.raises(StudyError, match="no finger_um values"):
+        study.draw(np.random.default_rng(3), 10, grid=lut.Grid(fingers_um=()))
+
+
+def test_grid_too_dense_to_keep_off_fails():
+    # VSB every 1 mV leaves no room OFF_GRID away from every value
+    dense = lut.Grid(vsb=tuple(np.round(np.arange(601) * 0.001, 6)))
+    with pytest.raises(StudyError, match="only 0 of 10 points kept off the grid"):
+        study.draw(np.random.default_rng(3), 10, grid=dense)
+
+
+def test_architecture_grid():
+    grid = study.ARCHITECTURE_GRID
+    # VGS 0 to 1.26 V in 20 mV, VDS 60 mV to 1.26 V in 60 mV
+    assert grid.shape() == (5, 8, 5, 21, 64)
+    assert grid.axis("vds")[[0, 1, -1]].tolist() == [0.06, 0.12, 1.26]
+    assert grid.axis("vgs")[[0, 1, -1]].tolist() == [0.0, 0.02, 1.26]
+
+
+# Deck
+
+def test_deck_places_each_finger_at_its_own_bias():
+    points = {"finger_um": np.array([0.4, 3.61]), "length_um": np.array([0.5, 2.0]), "vgs": np.array([0.55, 0.35]),
+              "vds": np.array([0.3, 0.31]), "vsb": np.array([0.1, 0.0])}
+    lines = study.deck(lut.Request("sg13_lv_pmos", "tt", 27.0), points).splitlines()
+    assert "xp1 d1 g1 0 b1 sg13_lv_pmos w=3.610000u l=2.000000u ng=1 m=1" in lines
+    assert "vg0 g0 0 -0.550000" in lines
+    assert "vb0 b0 0 0.100000" in lines
+    assert sum(line.startswith("let p1_") for line in lines) == len(study.COMPARED)
 
 
 # Printed results
@@ -106,6 +151,28 @@ def test_region_bounds(vds, gm_id, current, inside):
     assert study.in_region(simulated, {"vds": np.array([vds])}).tolist() == [inside]
 
 
+def test_values_per_um_of_each_finger():
+    # 2 uA in a 0.4 um finger is 5 uA/um, and 0.6 nA in a 0.5 um finger is 1.2 nA/um, inside the region
+    points = {"finger_um": np.array([0.4, 0.5, 0.5]), "vds": np.array([0.5, 0.5, 0.5])}
+    simulated = study.per_um({"id": np.array([2e-6, 0.6e-9, 0.4e-9]), "gm": np.array([2e-5, 6e-9, 4e-9])}, points)
+    assert simulated["id"] == pytest.approx([5e-6, 1.2e-9, 0.8e-9], rel=1e-12)
+    assert simulated["gm"] == pytest.approx([5e-5, 1.2e-8, 0.8e-8], rel=1e-12)
+    assert study.in_region(simulated, points).tolist() == [True, True, False]
+
+
+@pytest.mark.parametrize("vds, gm_id, current, leaking", [
+    (0.5, 10.0, study.DENSITY_MIN * 0.999, True),
+    (0.5, 10.0, study.DENSITY_MIN, False),
+    (study.VDS_MIN - 1e-3, 10.0, study.DENSITY_MIN / 2, False),
+    (0.5, 4.99, study.DENSITY_MIN / 2, False),
+    (0.5, 25.01, study.DENSITY_MIN / 2, False),
+    (0.5, -10.0, -study.DENSITY_MIN / 2, False),
+])
+def test_leakage_points(vds, gm_id, current, leaking):
+    simulated = {"id": np.array([current]), "gm": np.array([gm_id * current])}
+    assert study.leaking(simulated, {"vds": np.array([vds])}).tolist() == [leaking]
+
+
 def test_missing_quantity_fails():
     simulated = {name: np.array([1e-6]) for name in study.COMPARED}
     with pytest.raises(KeyError):
@@ -133,6 +200,45 @@ def test_summary_finds_the_worst(error, index):
 def test_summary_of_bad_errors_fails(error):
     with pytest.raises(StudyError, match="no finite errors"):
         study.summary(np.array(error))
+
+
+# Goal
+
+def rows_of(errors):
+    return [(lut.Request("sg13_lv_nmos", "tt", 27.0), {name: np.array(errors.get(name, [0.01, 0.02, 0.03]))
+                                                        for name in study.COMPARED}, None)]
+
+
+@pytest.mark.parametrize("errors, found", [
+    ({"gds": [0.01, 0.02, 1.0]}, ["worst gds of sg13_lv_nmos_tt_27 is 1.000 %"]),
+    ({"gds": [0.01, 0.02, 0.999]}, []),
+    ({"gds": [1.2, 0.02, 0.01]}, ["worst gds"]),
+    ({"id": [0.0999, 0.0999, 0.0999]}, []),
+    ({"id": [0.1, 0.1, 0.1]}, ["median id of sg13_lv_nmos_tt_27 is 0.1000 %"]),
+    ({"cgg": [0.2, 0.3, 1.5]}, ["worst cgg", "median cgg"]),
+], ids=["worst_at_goal", "worst_under", "worst_first", "median_under", "median_at_goal", "both"])
+def test_goal_misses(errors, found):
+    lines = study.misses(rows_of(errors), "set")
+    assert len(lines) == len(found)
+    for line, text in zip(lines, found):
+        assert line.startswith("set: ") and text in line
+
+
+def test_goal_of_bad_errors_fails():
+    with pytest.raises(StudyError, match="no finite errors"):
+        study.misses(rows_of({"gm": [0.01, np.nan]}), "set")
+
+
+# Command line
+
+def test_study_without_tables_fails(tmp_path, capsys):
+    assert study.main(["--draws", "5", "--tables", str(tmp_path / "none"), "--workdir", str(tmp_path / "work")]) == 1
+    assert capsys.readouterr().err.startswith("error: table ")
+
+
+def test_study_of_no_draws_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        study.main(["--draws", "0", "--tables", str(tmp_path), "--workdir", str(tmp_path / "work")])
 
 
 # Threshold by the largest slope
@@ -242,6 +348,43 @@ def test_bad_column_file_fails(tmp_path, text):
         path.write_text(text)
     with pytest.raises(CheckError, match="gain.txt"):
         hand.read_columns(path, 2)
+
+
+# Local grid of the finger check
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_local_grid_around_the_finger_points(device):
+    point = hand.FINGER_POINTS[device]
+    grid = hand.local_grid(point)
+    assert grid.fingers_um == lut.GRID.fingers_um
+    position = lut.GRID.lengths_um.index(point["length_um"])
+    assert grid.lengths_um == lut.GRID.lengths_um[position - 1:position + 3]
+    for axis in ("vsb", "vds", "vgs"):
+        assert grid.axis(axis) == pytest.approx(point[axis] + np.array([-0.04, -0.02, 0.0, 0.02, 0.04]), abs=1e-9)
+    # The bias is a point of the small grid, so only the finger width is read between grid points
+    assert hand.grid_index(grid, point | {"finger_um": 1.0})
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"length_um": 0.6}, "not one of the grid's lengths"),
+    ({"length_um": 0.13}, "no grid length below"),
+    ({"length_um": 5.6}, "two above"),
+    ({"vsb": 0.03}, "less than two steps above 0 V"),
+], ids=["length_off_grid", "shortest", "second_longest", "vsb_near_zero"])
+def test_local_grid_outside_the_table_fails(change, reason):
+    with pytest.raises(CheckError, match=reason):
+        hand.local_grid(hand.FINGER_POINTS["sg13_lv_pmos"] | change)
+
+
+@pytest.mark.parametrize("change, lengths", [
+    ({"length_um": 0.14}, (0.13, 0.14, 0.15, 0.17)),
+    ({"length_um": 4.0}, (2.8, 4.0, 5.6, 8.0)),
+    ({"vsb": 0.04}, (0.36, 0.5, 0.7, 1.0)),
+], ids=["second_length", "third_longest", "vsb_from_zero"])
+def test_local_grid_at_the_edges(change, lengths):
+    grid = hand.local_grid(hand.FINGER_POINTS["sg13_lv_pmos"] | change)
+    assert grid.lengths_um == lengths
+    assert grid.vsb[0] >= 0
 
 
 # Grid index

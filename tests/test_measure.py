@@ -235,3 +235,36 @@ def test_waveform_with_a_value_that_is_not_a_number_fails():
     assert list(voltage) == [1e-3, 3e-3, 5e-3, 7e-3]
     with pytest.raises(measure.MeasureError, match="not finite"):
         measure.read_waveform(CASES / "ramp_nan.raw", ["v(ramp)"])
+
+
+def ascii_raw(path, times):
+    """An ngspice ASCII raw file of v(ramp) against time, 1 mV more at every point."""
+    lines = ["Title: a case for the waveform reader", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: 2", f"No. Points: {len(times)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(ramp)\tvoltage",
+             "Values:"]
+    for index, instant in enumerate(times):
+        lines += [f"{index}\t{instant:.15e}", f"\t{(index + 1) * 1e-3:.15e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waveform_of_three_points_is_read(tmp_path):
+    time, (voltage,) = measure.read_waveform(ascii_raw(tmp_path / "ramp.raw", [0, 1e-9, 2e-9]), ["v(ramp)"])
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(voltage) == [1e-3, 2e-3, 3e-3]
+
+
+def test_waveform_of_two_points_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="holds 2 points"):
+        measure.read_waveform(ascii_raw(tmp_path / "ramp.raw", [0, 1e-9]), ["v(ramp)"])
+
+
+@pytest.mark.parametrize("times, message", [([0, 1e-9, 1e-9, 2e-9], "repeats at 1e-09 s"),
+                                            ([0, 2e-9, 1e-9, 3e-9], "goes back at 1e-09 s"),
+                                            ([0, 1e-9, 2e-9, 2e-9], "repeats at 2e-09 s"),
+                                            ([0, 1e-9, 1e-9, 0.5e-9, 2e-9], "repeats at 1e-09 s"),
+                                            ([0, 2e-9, 1e-9, 1e-9, 3e-9], "goes back at 1e-09 s")])
+def test_time_that_repeats_or_goes_back_fails(tmp_path, times, message):
+    # with both faults in a waveform, the first one is named
+    with pytest.raises(measure.MeasureError, match=f"time column that {message}"):
+        measure.read_waveform(ascii_raw(tmp_path / "ramp.raw", times), ["v(ramp)"])

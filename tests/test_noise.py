@@ -44,7 +44,7 @@ def run_folder(tmp_path, top=0.96):
     """The cases' spectra and current beside a ramp that starts from compliance, resets and rises to top."""
     for file in CASES.iterdir():
         shutil.copy(file, tmp_path)
-    write_raw(tmp_path / "noise_tran.raw", [0, 10e-9, START, START + top / SLOPE, START + 400e-9],
+    write_raw(tmp_path / "noise_tran.raw", [0, 10e-9, START, START + top / SLOPE, START + 500e-9],
               [0.995, 0, 0, top, top])
     return tmp_path
 

@@ -111,6 +111,21 @@ def test_one_cycle_is_refused():
         drift(*cycles(), starts=STARTS[:1])
 
 
+@pytest.mark.parametrize("count", [1, 2])
+def test_waveform_either_side_of_two_cycles(count):
+    # cycle 2 is 0.1 % steeper, so at B it lies 0.1 % of B above cycle 1
+    time, voltage = cycles(slopes=(1, 1.001, 1, 1))
+    keep = time <= STARTS[count - 1] + RAMP_TIME
+    if count == 1:
+        with pytest.raises(measure.MeasureError, match="at least two cycles, got 1"):
+            drift(time[keep], voltage[keep], starts=STARTS[:1])
+    else:
+        result = drift(time[keep], voltage[keep], starts=STARTS[:2])
+        assert result.drift_mv == pytest.approx(1e-3 * B * 1e3, rel=1e-4)
+        assert (result.cycle, result.instant) == (2, "B")
+        assert result.differences_mv.shape == (1, 4)
+
+
 def test_missing_waveform_fails(tmp_path, inputs):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.reset(tmp_path, inputs)

@@ -1,8 +1,10 @@
 import copy
 import json
+import math
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -55,6 +57,49 @@ def test_first_cut_against_hand_values(record):
     assert step(record, "cascode bias resistor") == pytest.approx(190e3)
     # 1 / (2 pi 150 kHz 4 pF) = 265.26 kOhm
     assert step(record, "bias filter resistor") == pytest.approx(265.26e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("quotient, ratio", [(7.0, 3.5), (7.00001, 4.0)])
+def test_mirror_ratio_either_side_of_a_half_step(tmp_path, inputs, corners, monkeypatch, quotient, ratio):
+    # C s / ibias of exactly 3.5 is seven half steps, so N = 3.5, which must not round up to 4
+    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
+    kt = sizing.BOLTZMANN * (85 + 273.15)
+    inputs["ramp"]["ktc_noise_v"] = math.sqrt(kt * 2.4e6 / (quotient * 0.5 * 1e-6))
+    record = sizing.size_ramp(inputs, corners, tmp_path)
+    assert step(record, "ramp capacitance for kT/C") == pytest.approx(quotient * 0.5e-6 / 2.4e6, rel=1e-12)
+    assert step(record, "mirror ratio") == ratio
+
+
+COMMITTED_RAMP = Path(__file__).resolve().parents[1] / "cells" / "vtc_ramp" / "vtc_ramp.spice"
+
+
+def cards(text):
+    """Ports and (name, model, nodes, w, l, ng) of every device line of a netlist."""
+    ports, found = None, []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0] == ".ends":
+            continue
+        if fields[0] == ".subckt":
+            ports = fields[2:]
+            continue
+        words = [field for field in fields if "=" not in field]
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        assert words[0].startswith("x") and set(values) <= {"w", "l", "ng", "m"}, line
+        found.append((words[0][1:], words[-1], words[1:-1], round(float(values["w"].removesuffix("u")), 6),
+                      round(float(values["l"].removesuffix("u")), 6), int(values["ng"]) if "ng" in values else None))
+    return ports, found
+
+
+def test_sized_netlist_matches_the_committed_one_device_by_device(record):
+    ports, committed = cards(COMMITTED_RAMP.read_text())
+    assert ports == record["ports"]
+    sized = [(device["name"], device["model"], [device["pins"][pin] for pin in sizing.MODELS[device["model"]]],
+              round(device["w_um"], 6), round(device["l_um"], 6), device.get("ng")) for device in record["devices"]]
+    assert [card[0] for card in committed] == [device[0] for device in sized]
+    for card, device in zip(committed, sized):
+        assert card == device, card[0]
+    assert cards(netlist.render(record)) == (ports, committed)
 
 
 def test_devices_sit_on_the_grid(record):

@@ -10,7 +10,13 @@ import numpy as np
 from fracdelay_sizer import kit, lut, ngspice
 
 # A grid point of the default grid
-POINT = {"length_um": 0.5, "vgs": 0.5, "vds": 0.6, "vsb": 0.3}
+POINT = {"finger_um": 1.0, "length_um": 0.5, "vgs": 0.5, "vds": 0.6, "vsb": 0.3}
+# Finger check: one finger narrower and one wider than 1 um, both off the finger axis (3.61 um is M3's finger in
+# vtc_ramp), at a bias in saturation and moderate inversion for each device
+FINGER_WIDTHS_UM = (0.4, 3.61)
+FINGER_POINTS = {"sg13_lv_pmos": {"length_um": 0.5, "vgs": 0.55, "vds": 0.3, "vsb": 0.1},
+                 "sg13_lv_nmos": {"length_um": 2.0, "vgs": 0.35, "vds": 0.3, "vsb": 0.1}}
+FINGER_COMPARED = ("id", "gm", "gds")
 GM_ID = 15.0
 # SG13G2 Process Specification, sections 2.1 and 2.2: threshold of W/L = 10/0.13 um at VDS = 50 mV, extrapolated
 # from the largest slope of the transfer characteristic (measurement condition A.a1), as min, target, max in V
@@ -157,6 +163,34 @@ def read_columns(path, count):
     return data
 
 
+def local_grid(point, grid=lut.GRID, step=0.02):
+    """A small grid around a bias point: the point's length, one length of the grid below it and two above, VSB,
+    VGS and VDS from two steps below the point to two above, and every finger width of grid."""
+    lengths = np.array(grid.lengths_um)
+    matches = np.nonzero(np.isclose(lengths, point["length_um"], rtol=0, atol=1e-9))[0]
+    if matches.size != 1:
+        raise CheckError(f"length_um = {point['length_um']} is not one of the grid's lengths")
+    index = int(matches[0])
+    if index < 1 or index + 2 >= lengths.size:
+        raise CheckError(f"length_um = {point['length_um']} has no grid length below it or two above it")
+
+    def around(value):
+        return (round(value - 2 * step, 6), round(value + 2 * step, 6), step)
+
+    vsb = tuple(float(value) for value in lut.piece_values(around(point["vsb"])))
+    if vsb[0] < 0:
+        raise CheckError(f"vsb = {point['vsb']} lies less than two steps above 0 V")
+    return lut.Grid(vgs=(around(point["vgs"]),), vds=(around(point["vds"]),), vsb=vsb,
+                    lengths_um=tuple(lengths[index - 1:index + 3].tolist()), fingers_um=grid.fingers_um)
+
+
+def finger_table(request, grid, folder):
+    """A table in memory, swept for every finger width of grid, each in a folder of its own."""
+    sweeps = [lut.sweep(request, finger, Path(folder) / f"finger_{finger:g}", grid) for finger in grid.fingers_um]
+    arrays = {name: np.stack([values[name] for values in sweeps]) for name in lut.QUANTITIES}
+    return lut.Table(Path(folder) / f"{request.name}.npz", arrays, lut.metadata(request, grid, "local"), grid)
+
+
 def grid_index(grid, point):
     index = []
     for axis in lut.AXES:
@@ -186,7 +220,7 @@ def main():
         print(f"\nA 10 um device of ten 1 um fingers carries {wide['id'] / 10:.6g} A/um, "
               f"{(wide['id'] / 10 / stored['id'] - 1) * 100:.3f} % from the table's density.\n")
 
-        design = table.design(GM_ID, POINT["length_um"], POINT["vds"], POINT["vsb"])
+        design = table.design(GM_ID, POINT["finger_um"], POINT["length_um"], POINT["vds"], POINT["vsb"])
         at_vgs = operating_point(request, POINT | {"vgs": design["vgs"]}, folder / request.name / "gm_id")
         ft = transit_frequency(request, POINT | {"vgs": design["vgs"]}, folder / request.name / "ft")
         noise = drain_noise(request, POINT | {"vgs": design["vgs"]}, folder / request.name / "noise")
@@ -209,6 +243,25 @@ def main():
               f"{design['cgg_per_um'] * 1e15:.4g} fF, and the drain's {drain * 1e15:.4g} fF against cdd, "
               f"{design['cdd_per_um'] * 1e15:.4g} fF.\n")
 
+    print("## Fingers between the widths of the finger axis\n")
+    print("| Device | Finger W / L (um) | VGS, VDS, VSB (V) | " + " | ".join(f"{name} table / ngspice - 1 (%)"
+                                                                         for name in FINGER_COMPARED)
+          + " | id of the table at W = 1 um / ngspice - 1 (%) |")
+    print("|---|---|---|" + "---|" * (len(FINGER_COMPARED) + 1))
+    for device in lut.DEVICES:
+        request = lut.Request(device, "tt", 27.0)
+        table = lut.load(device, "tt", 27.0, Path("build") / "lut")
+        point = FINGER_POINTS[device]
+        for width in FINGER_WIDTHS_UM:
+            direct = operating_point(request, point, folder / request.name / f"finger_{width:g}", width_um=width)
+            looked_up = table.at(width, point["length_um"], point["vgs"], point["vds"], point["vsb"])
+            unit = table.at(1.0, point["length_um"], point["vgs"], point["vds"], point["vsb"])
+            cells = [f"{(float(looked_up[name]) * width / direct[name] - 1) * 100:+.3f}" for name in FINGER_COMPARED]
+            cells.append(f"{(float(unit['id']) * width / direct['id'] - 1) * 100:+.1f}")
+            print(f"| {device} | {width:g} / {point['length_um']:g} | {point['vgs']:g}, {point['vds']:g}, "
+                  f"{point['vsb']:g} | " + " | ".join(cells) + " |")
+    print()
+
     print("## Threshold at W/L = 10/0.13 um\n")
     print("| Device | Process | Extracted VT (V) | Specification min / target / max (V) | Table vth at W = 1 um (V) |")
     print("|---|---|---|---|---|")
@@ -219,7 +272,7 @@ def main():
             vgs, current = transfer(request, 10.0, 0.13, folder / request.name / "vt")
             threshold = sign * max_slope_threshold(vgs, current, THRESHOLD_VDS)
             table = lut.load(device, process, 27.0, Path("build") / "lut")
-            vth = float(table.at(0.13, 0.5, THRESHOLD_VDS, 0.0)["vth"]) * sign
+            vth = float(table.at(1.0, 0.13, 0.5, THRESHOLD_VDS, 0.0)["vth"]) * sign
             low, target, high = THRESHOLD_RANGE[device]
             print(f"| {device} | {process} | {threshold:.3f} | {low} / {target} / {high} | {vth:.3f} |")
     return 0

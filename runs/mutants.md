@@ -22,3 +22,31 @@ The table was printed by
     .venv/bin/python runs/mutants/survivors.py --workdir FOLDER
 
 from the root of a work tree at commit e37891f, in 87 s. Only these ten mutants were run. The other 20 of the draw were not run again, and no new draw was made.
+
+## The draw of R23
+
+Design review of the plan, R23, drew 30 one-line mutants of the package at commit 40d6a82 (seed 20261221). Seven survivors change behaviour. The five outside lut.py now fail a test and are listed here, and the two in lut.py (lines 420 and 422) are not in this table. The script takes the draw as an option (`--draw R16` or `--draw R23`) and replays both without it.
+
+At 40d6a82 the waveform reader already let a repeated time through, and the mutant showed that no test held the time column at all. The reader now refuses a time that repeats or goes back, and the replayed mutant lets a repeated time through again.
+
+| Site at 40d6a82 | Mutation | Killed by |
+|---|---|---|
+| parasitics.py:7 | the suffix n reads as 2e-9 | test_parasitics.py, test_every_suffix_against_hand_value (9n) |
+| layout/generator.py:236 | the tap's via test divides the track number by TRACK instead of multiplying | test_generator.py, test_every_fourth_track_of_a_tap_has_a_via_to_its_bus (pair) |
+| measure.py:56 | a time that repeats is accepted | test_measure.py, test_time_that_repeats_or_goes_back_fails (repeat at 1 ns) |
+| sizing.py:142 | the ratio's slack is added, so a ratio on a half step rounds up (4.0 for 3.5) | test_sizing.py, test_mirror_ratio_either_side_of_a_half_step (7.0) |
+| sizing.py:206 | the START inverter's nMOS has two fingers | test_sizing.py, test_sized_netlist_matches_the_committed_one_device_by_device |
+
+The sized netlist is compared with the committed vtc_ramp netlist device by device (name, model, nodes, w, l and ng). The test sizes the cell from the committed inputs with the fixture that the other sizing tests share, so it reads nothing under build/ and adds no simulation.
+
+The three equivalent mutants of the draw (layout/generator.py:284, layout/technology.py:37 and layout/generator.py:528) were not replayed, because the review does not record their mutation texts. The lines read at 40d6a82 show how a one-line change there can leave the layout as it was:
+
+- generator.py:284 draws the strap that carries a plate down to its via stack. Its upper end lies one pad width above the plate's lower edge, inside the plate's own metal (TopMetal1 or Metal5), so moving that end within the plate leaves the merged metal unchanged.
+- technology.py:37 sets the Via2 and Via3 pad width to the larger of 200 nm (190 nm of via and 5 nm of enclosure each side) and the 200 nm metal width. Both arms are equal and so are the two enclosures in the inner max, so swapping max for min or one rule for the other gives the same 200 nm.
+- generator.py:528 takes the highest foot of the capacitors' via stacks. Both stacks have the same foot (305 nm above the centre), so the choice among them does not matter, and the stack track is rounded up to whole tracks: (305 + 145 + 210) / 420 nm gives 2 tracks, as does any foot from 66 to 485 nm.
+
+The table was printed by
+
+    .venv/bin/python runs/mutants/survivors.py --draw R23 --workdir FOLDER
+
+from the root of a work tree at the commit that lands this, in 207 s, 59 s of them on the unmutated copy. Only these five mutants were run. The rest of the draw was not run again, and no new draw was made.
