@@ -303,8 +303,8 @@ Review at the second landing, R18 to R25
        operating point at tt, 27 C agrees with an ngspice operating point of that finger
        within 1 % in id, gm and gds, the worst -0.145 % in gds of M3, where the 1 um
        table was 6 to 24 % off in id (Lookup tables at the fingers that are drawn
-       (runs/lut-fingers.md), ``runs/lut-fingers/fingers.py`` at the commit that adds the
-       finger axis). tests/test_lut_kit.py repeats it at a 0.4 um and a 3.61 um finger.
+       (runs/lut-fingers.md), ``runs/lut-fingers/fingers.py`` at commit 4503b4d).
+       tests/test_lut_kit.py repeats it at a 0.4 um and a 3.61 um finger.
        The other corners were not run. The model's figures against the specification
        and the pMOS slope of 89.2 mV/dec at 1 um are in the same report.
    * - R23, a second mutation draw

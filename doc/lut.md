@@ -46,13 +46,21 @@ One ngspice deck sweeps one finger width of one table. It holds the 17 lengths s
 
     .venv/bin/python -m fracdelay_sizer lookup sg13_lv_nmos tt 27 --gm-id 15 --finger 1 --length 0.5 --vds 0.6
 
-which prints, among the rest, a VGS of 0.360 V, 3.09 uA/um and an fT of 2.04 GHz, so a 10 uA device of 1 um fingers at that bias is 3.2 um wide. With `--finger 2` it prints 0.355 V and 3.15 uA/um. (These are from the tables swept at the commit that added the finger axis.) The fT is gm / (2 pi cgg) by definition. The current gain of the device itself falls to 1 several percent higher, because the drain-gate capacitance also carries the gate's signal to the drain.
+which prints, among the rest, a VGS of 0.360 V, 3.09 uA/um and an fT of 2.04 GHz, so a 10 uA device of 1 um fingers at that bias is 3.2 um wide. With `--finger 2` it prints 0.355 V and 3.15 uA/um (on the tables swept at commit 4503b4d). The fT is gm / (2 pi cgg) by definition. The current gain of the device itself falls to 1 several percent higher, because the drain-gate capacitance also carries the gate's signal to the drain.
 
 Interpolation is a cubic not-a-knot tensor-product spline (scipy's NdBSpline) on log W, log L, VSB, VDS and VGS. It runs on the logarithm of id, gm, gds, gmb, sid and sfl (through asinh, so that the few slightly negative values of gm near VGS = 0 stay finite) and on the plain values of vth and the capacitances. We solve its coefficients one axis at a time, which is exact on a regular grid. scipy's RegularGridInterpolator would build the collocation matrix of the whole grid first, 12 GB for one table, and its default iterative solver stops at an absolute tolerance of 1e-6 and left up to 0.4 % of gds at the grid points. A query outside the grid raises an error that names the axis. The first lookup of a table builds its spline, which takes about 4 s and 0.5 GB, and later ones take a millisecond.
 
 ## The model against the process specification
 
-The SG13G2 Process Specification (Attachment A) measures 10/0.13 um devices. At that width the model meets the specification: 479.2 uA/um of nMOS saturation current (480 typical), 203.1 uA/um of pMOS current (215 typical, 170 to 270) and a pMOS subthreshold slope of 86.0 mV/dec (87 at most). At 1 um the same model gives 400.5 and 211.5 uA/um and a pMOS slope of 89.2 mV/dec, above the specification's maximum. That slope is a fact of the model at narrow fingers, and the tables reproduce it. Lookup tables at the fingers that are drawn (runs/lut-fingers.md), The model against the process specification, gives the table and the run that made it.
+The SG13G2 Process Specification (Attachment A) measures devices of W/L = 10/0.13 um. At tt, 27 C the model gives:
+
+| Quantity | Specification, typical (min to max) | Table, W = 1 um | Own deck, W = 1 um | Own deck, W = 10 um |
+|---|---|---|---|---|
+| sg13_lv_nmos saturation current at VGS = VDS = 1.2 V (uA/um) | 480 (380 to 600) | 400.5 | 400.5 | 479.2 |
+| sg13_lv_pmos saturation current at VGS = VDS = 1.2 V (uA/um) | 215 (170 to 270) | 211.5 | 211.5 | 203.1 |
+| sg13_lv_pmos subthreshold slope at VDS = 50 mV (mV/dec) | 81 (75 to 87) | 89.20 | 89.20 | 85.96 |
+
+At the specification's width the model is inside every range. At 1 um the pMOS subthreshold slope, 89.2 mV/dec, is above the specification's 87 mV/dec maximum, and it falls to 86.0 mV/dec at 10 um. That is a fact of the model at narrow fingers, and the tables reproduce it. The table was printed by `PYTHONPATH=. .venv/bin/python runs/lut-fingers/specification.py` at commit 4503b4d (Lookup tables at the fingers that are drawn, runs/lut-fingers.md, has the method).
 
 ## Error and checks
 

@@ -39,7 +39,7 @@ The table was printed by
 
     PYTHONPATH=. .venv/bin/python runs/lut-fingers/fingers.py
 
-from the root of a work tree at the commit that lands this, on the tables that `make lut` sweeps there. It fails when any device is more than 1 % off. tests/test_lut_kit.py repeats the comparison at one narrow finger (0.4 um) and one wide finger (3.61 um) on small tables that the test sweeps itself, and tests/test_lut_fingers.py holds the script's choice of instant, its drain-source swap, the 1 % limit and the worst pick.
+from the root of a work tree at commit 4503b4d, on the tables that `make lut` sweeps there. It fails when any device is more than 1 % off. tests/test_lut_kit.py repeats the comparison at one narrow finger (0.4 um) and one wide finger (3.61 um) on small tables that the test sweeps itself, and tests/test_lut_fingers.py holds the script's choice of instant, its drain-source swap, the 1 % limit and the worst pick.
 
 ## Why a width axis
 
@@ -65,7 +65,7 @@ Both tables were printed by
 
     PYTHONPATH=. .venv/bin/python runs/lut-fingers/widths.py
 
-at the commit that lands this, and the sets of four widths by the same command with `--fingers 0.3,1,2,5` and `--fingers 0.3,0.7,2,5`.
+at commit 4503b4d, and the sets of four widths by the same command with `--fingers 0.3,1,2,5` and `--fingers 0.3,0.7,2,5`.
 
 ## The model against the process specification
 
@@ -83,4 +83,4 @@ The table was printed by
 
     PYTHONPATH=. .venv/bin/python runs/lut-fingers/specification.py
 
-at the commit that lands this.
+at commit 4503b4d.

@@ -101,7 +101,7 @@ At tt the nMOS lands on the target and the pMOS 9 mV from it. The ss and ff mode
 
 ## How the figures were made
 
-All figures were printed at the commit that lands this, on the 30 tables that `make lut` sweeps at that commit:
+All figures were printed at commit 4503b4d, on the 30 tables that `make lut` sweeps at that commit:
 
     OMP_NUM_THREADS=1 PYTHONPATH=. .venv/bin/python runs/lut-interpolation/study.py
     OMP_NUM_THREADS=1 PYTHONPATH=. .venv/bin/python runs/lut-interpolation/study.py --architecture

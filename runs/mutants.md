@@ -25,7 +25,7 @@ from the root of a work tree at commit e37891f, in 87 s. Only these ten mutants 
 
 ## The draw of R23
 
-Design review of the plan, R23, drew 30 one-line mutants of the package at commit 40d6a82 (seed 20261221). Seven survivors change behaviour. The five outside lut.py now fail a test and are listed here, and the two in lut.py (lines 420 and 422) are not in this table. The script takes the draw as an option (`--draw R16` or `--draw R23`) and replays both without it.
+Design review of the plan, R23, drew 30 one-line mutants of the package at commit 40d6a82 (seed 20261221). Seven survivors change behaviour, and each now fails a test. The script takes the draw as an option (`--draw R16` or `--draw R23`) and replays both without it. lut.py was rewritten for the finger axis since the draw, so its two mutants are applied to the same lines of today's code (the bracket of vgs_at's root and the default VSB of design).
 
 At 40d6a82 the waveform reader already let a repeated time through, and the mutant showed that no test held the time column at all. The reader now refuses a time that repeats or goes back, and the replayed mutant lets a repeated time through again.
 
@@ -36,6 +36,8 @@ At 40d6a82 the waveform reader already let a repeated time through, and the muta
 | measure.py:56 | a time that repeats is accepted | test_measure.py, test_time_that_repeats_or_goes_back_fails (repeat at 1 ns) |
 | sizing.py:142 | the ratio's slack is added, so a ratio on a half step rounds up (4.0 for 3.5) | test_sizing.py, test_mirror_ratio_either_side_of_a_half_step (7.0) |
 | sizing.py:206 | the START inverter's nMOS has two fingers | test_sizing.py, test_sized_netlist_matches_the_committed_one_device_by_device |
+| lut.py:420 | the root's bracket is one grid point lower | test_lut.py, test_vgs_at_inverts_gm_id (23 /V) |
+| lut.py:422 | design's default VSB is 1 V | test_lut.py, test_design_figures_by_hand |
 
 The sized netlist is compared with the committed vtc_ramp netlist device by device (name, model, nodes, w, l and ng). The test sizes the cell from the committed inputs with the fixture that the other sizing tests share, so it reads nothing under build/ and adds no simulation.
 
@@ -49,4 +51,4 @@ The table was printed by
 
     .venv/bin/python runs/mutants/survivors.py --draw R23 --workdir FOLDER
 
-from the root of a work tree at the commit that lands this, in 207 s, 59 s of them on the unmutated copy. Only these five mutants were run. The rest of the draw was not run again, and no new draw was made.
+from the root of a work tree at commit 4503b4d, pinned to two cores, in 274 s, 64 s of them on the unmutated copy (1028 tests). Only these seven mutants were run. The rest of the draw was not run again, and no new draw was made.
