@@ -5,7 +5,7 @@ BUILD := build
 SIZER = $(PYTHON) -m fracdelay_sizer --build $(BUILD)
 CELLS := vtc_ramp
 
-.PHONY: all setup lut size netlists layout views signoff datasheet bless test clean
+.PHONY: all setup lut size netlists layout views signoff datasheet bless test check-predictions clean
 
 all: netlists layout
 
@@ -20,7 +20,9 @@ setup: .venv/installed
 lut:
 	$(SIZER) lut $(if $(JOBS),--jobs $(JOBS))
 
-$(BUILD)/sizing/vtc.json: sizing/vtc.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py fracdelay_sizer/paper.py
+$(BUILD)/sizing/vtc.json: sizing/vtc.toml sizing/dll.toml signoff/vtc.limits.toml fracdelay_sizer/sizing.py \
+		fracdelay_sizer/paper.py fracdelay_sizer/lut.py fracdelay_sizer/noise_terms.py fracdelay_sizer/stage.py \
+		$(wildcard $(BUILD)/lut/*.npz)
 	$(SIZER) size
 
 size: lut $(BUILD)/sizing/vtc.json
@@ -41,10 +43,15 @@ datasheet:
 	@echo "the datasheet is not built yet (pending row views:vtc_datasheet)" >&2; exit 1
 
 # Developer target, never run in CI: copies the rebuilt netlists over the committed ones.
+# The tool's stage delay, ramp slope, headroom and comparator gm against ngspice at tt, within 15 %
+check-predictions: netlists
+	$(PYTHON) -m fracdelay_sizer.predictions --build $(BUILD)
+
 bless: netlists
 	$(SIZER) bless
 
-test:
+# The sizing tests read the lookup tables, so they are swept first
+test: lut
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -38,9 +38,11 @@ Design review of the plan, R1 to R12
      - high
      - Compare the tool's 2I/gm of M3 and M4 with 2 ids/gm of the same devices at the
        sized circuit's mid-span operating point in ngspice.
-     - Not built yet. The first-cut sizing records its 2I/gm estimate (step "saturation
-       voltages" in build/sizing/vtc_ramp.json), and the prediction check comes with the
-       table-based sizing (pending row sizer:predictions).
+     - ``make check-predictions``: the tool's 2I/gm of M3 plus M4 at its predicted bias
+       at tt, 222.9 mV, against 2 ids/gm of the same devices at the sized circuit's
+       mid-span operating point in ngspice, 222.5 mV (+0.20 %), with the compliance
+       voltage printed beside it. tests/test_predictions.py holds the 15 % limit from
+       both sides and the I/gm case at -51 %.
    * - R3, the comparator's input range was constrained at one end only
      - At sf_hot the pair's source-gate voltage is about 0.15 V lower than at ss_cold,
        and a short nMOS load sits 0.3 to 0.45 V above ground. At vin = A the pair leaves
@@ -55,7 +57,10 @@ Design review of the plan, R1 to R12
        at vin = B at ss_cold (31.68 ns). The margins at both ends at the five corners,
        least 7 mV at the bottom (ff_hot) and 10 mV at the top (ss_cold), are in the
        comparator's design note (doc/vtc-comparator.md). Mismatch was not run on the
-       margins. The check from the tables waits for the issue "Sizing from the tables".
+       margins. The sizing checks both ends at every corner from the tables and stops
+       with an error that names the corner and the end (least 68 mV at A, ff_hot, and
+       32 mV at B, ss_cold, with 2 I / gm as the saturation voltage), tested either side
+       of the end in tests/test_comparator_sizing.py.
    * - R4, the time from START to B did not fit the coarse counter
      - With A at 0.10 V, B is reached 292 ns after START at tt, and the 5-bit counter
        spans 250 ns.
@@ -278,7 +283,11 @@ Review at the second landing, R18 to R25
        85 C and 1.14 V, against -7.5 and 1.2 mV before, with M4, M3 and M5 saturated too
        (Saturation margins of the ramp's source (runs/ramp-saturation.md) at commit
        e92e749 and 178fd8b, tests/test_saturation_study.py). Mismatch and the extracted
-       netlist were not run.
+       netlist were not run. The sizing now predicts m6's margin over 2 I / gm at every
+       corner from the tables, least 112.9 mV at ff_hot, and stops where it is negative
+       (tests/test_sizing.py). That margin is much larger than the simulated 20.5 mV,
+       because 2 I / gm lies well below PSP's vdss for m6 in weak inversion, so the
+       check catches a gross error only.
    * - R21, the ramp takes 70 to 170 us to settle after power-up
      - vbf charges through mf with no fast path, so the ramp at B comes within 0.5 mV of
        its settled value only after 71 cycles at tt and 168 at ss_cold.

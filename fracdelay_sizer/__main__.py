@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD, benches, kit, lut, netlist, ngspice, paper, sizing, tables
+from . import BUILD, benches, kit, lut, netlist, ngspice, paper, sizing, stage, tables
 
 CELLS = ("vtc_ramp",)
 # cells with a netlist and a sizing table but no layout yet, and the converter that instantiates them
@@ -38,13 +38,21 @@ def size(arguments):
     inputs = sizing.load_inputs(arguments.inputs)
     corners = kit.corners(arguments.limits)
     folder = Path(arguments.build) / "sizing"
-    ramp = sizing.size_ramp(inputs, corners, folder / "work")
-    comparator = sizing.size_comparator(inputs, ramp)
+    tables = sizing.Tables(Path(arguments.build) / "lut")
+    ramp = sizing.size_ramp(inputs, corners, tables)
+    comparator = sizing.size_comparator(inputs, ramp, tables, corners)
     for record in (ramp, comparator):
         sizing.write(record, folder / f"{record['cell']}.json")
         for entry in record["steps"]:
             print(f"{record['cell']}: {entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
     sizing.write(sizing.converter(ramp, comparator), folder / f"{TOP}.json")
+
+    # one stage of the loop's delay line, for the prediction check
+    delay_stage = stage.size_stage(stage.load_inputs(arguments.stage_inputs, arguments.inputs), corners,
+                                   Path(arguments.build) / "lut")
+    sizing.write(delay_stage, folder / "dll_stage.json")
+    for entry in delay_stage["steps"]:
+        print(f"dll_stage: {entry['step']}: {entry['equation']} = {entry['value']:.4g} {entry['unit']}")
 
 
 def views(build, cell):
@@ -106,6 +114,7 @@ def bless(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fracdelay_sizer")
     parser.add_argument("--inputs", default="sizing/vtc.toml")
+    parser.add_argument("--stage-inputs", default="sizing/dll.toml", help="design choices of the delay stage")
     parser.add_argument("--limits", default="signoff/vtc.limits.toml")
     parser.add_argument("--build", default=str(BUILD))
     steps = parser.add_subparsers(dest="step", required=True)

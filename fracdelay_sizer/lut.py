@@ -16,8 +16,7 @@ import numpy as np
 from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
 
-from . import __version__, kit, ngspice
-from .netlist import environment
+from . import __version__, kit, netlist, ngspice
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMPERATURES = (-20.0, 27.0, 85.0)
@@ -189,7 +188,7 @@ def deck(request, finger_um, grid=GRID, folder=None):
     sweeps = [(f"{sign * gate[0]:g} {sign * gate[1]:g} {sign * gate[2]:g}",
                f"{sign * drain[0]:g} {sign * drain[1]:g} {sign * drain[2]:g}")
               for drain in grid.vds for gate in grid.vgs]
-    return environment().get_template("lut.sp.j2").render(
+    return netlist.environment().get_template("lut.sp.j2").render(
         device=request.device, section=request.section, temp=f"{request.temp:g}", sign=sign,
         models=kit.models(folder or kit.root()), lengths=[f"{length:g}" for length in grid.lengths_um],
         finger=f"{finger_um:g}", vsb_values=grid.vsb, vectors=vectors, sweeps=sweeps)

@@ -1,4 +1,5 @@
-"""First-cut sizing of the ramp generator, and the sizing result that netlists and layouts read."""
+"""Sizing of the ramp generator and the comparator from the lookup tables, and the sizing result that netlists and
+layouts read."""
 
 import json
 import math
@@ -6,13 +7,16 @@ import re
 import tomllib
 from pathlib import Path
 
-import numpy as np
+from scipy.optimize import brentq
 
-from . import kit, ngspice, paper
+from . import kit, lut, noise_terms, paper
 
 BOLTZMANN = 1.380649e-23
 # Sizing grid, coarse enough that a small change in a current density moves no netlist
 SIZING_GRID_UM = 0.01
+# Rounds and tolerance of the finger width read at its own width
+FINGER_ROUNDS = 20
+FINGER_TOLERANCE_UM = 1e-4
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
 # Poly resistors at the typical sheet: ohm/sq, body width over drawn width (um) and end resistance (ohm um), from
@@ -47,38 +51,67 @@ def mim_side_um(capacitance):
     return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
 
 
-def probe_deck(device, length_um, vds, corner):
-    # pMOS driven with negative gate and drain voltages
-    sign = -1 if device.endswith("pmos") else 1
-    return "\n".join([
-        f"first-cut probe {device} l={length_um}u", *kit.model_lines(corner), f".temp {corner.temp}",
-        f"vd d 0 {sign * vds}", "vg g 0 0",
-        f"xm1 d g 0 0 {device} w=1u l={length_um}u ng=1 m=1",
-        ".control", "set num_threads=1", f"dc vg 0 {sign * corner.vdd} {sign * 0.005}",
-        f"wrdata probe.txt {-sign}*i(vd)", ".endc", ".end", ""])
+class Tables:
+    """The lookup tables that sizing reads, each loaded once."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.loaded = {}
+
+    def __call__(self, device, corner):
+        key = (device, corner.process, float(corner.temp))
+        if key not in self.loaded:
+            try:
+                self.loaded[key] = lut.load(device, corner.process, corner.temp, self.folder)
+            except lut.LutError as error:
+                raise SizingError(str(error)) from None
+        return self.loaded[key]
 
 
-def density_at(device, gm_id, length_um, vds, corner, folder):
-    """Drain current per um of width at a given gm/ID, from a DC sweep of a 1 um wide device. The
-    gm/ID lookup tables will replace this probe."""
-    ngspice.run(probe_deck(device, length_um, vds, corner), folder, "probe")
-    path = Path(folder) / "probe.txt"
+def saturation_voltage(current, gm):
+    """The saturation voltage that the headroom counts, 2 I / gm."""
+    return 2 * current / gm
+
+
+def finger_at(table, gm_id, length_um, vds, vsb, current):
+    """Width of a finger that carries current at gm/ID, read at its own width, since the current density follows
+    the width. A few rounds of W = I / density(W) settle it."""
+    low, high = table.bounds["finger_um"]
     try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise SizingError(f"probe result {path} can't be read: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise SizingError(f"probe result {path} has too few points")
-    vgs, current = np.abs(data[:, 0]), data[:, 1]
-    keep = current > 1e-12
-    vgs, current = vgs[keep], current[keep]
-    ratio = np.gradient(np.log(current), vgs)
-    if not ratio.min() < gm_id < ratio.max():
-        raise SizingError(f"gm/ID {gm_id} is outside {ratio.min():.1f} to {ratio.max():.1f} for {device} l={length_um}u")
-    # gm/ID falls as VGS rises past weak inversion, so search from the high side
-    falling = np.argmax(ratio)
-    index = falling + np.argmax(ratio[falling:] <= gm_id)
-    return float(np.interp(gm_id, ratio[index:index - 2:-1], current[index:index - 2:-1]))
+        finger = current / table.design(gm_id, 1.0, length_um, vds, vsb)["id_per_um"]
+        for _ in range(FINGER_ROUNDS):
+            if not low <= finger <= high:
+                raise SizingError(f"{table.name}: a finger for {current:.3g} A at gm/ID {gm_id:g} /V and L {length_um:g} um "
+                                  f"would be {finger:.3g} um wide, outside the tables' {low:g} to {high:g} um")
+            wider = current / table.design(gm_id, finger, length_um, vds, vsb)["id_per_um"]
+            if abs(wider - finger) < FINGER_TOLERANCE_UM:
+                return wider
+            finger = wider
+    except lut.LutError as error:
+        raise SizingError(str(error)) from None
+    raise SizingError(f"{table.name}: the finger for gm/ID {gm_id:g} /V at L {length_um:g} um does not settle")
+
+
+def bias_at(table, finger_um, length_um, current, vds=None, vsb=0.0):
+    """Operating point of one finger that carries current: VGS, the saturation voltage and the table's quantities.
+    Without vds the device is a diode, VDS = VGS."""
+    def excess(vgs):
+        drain = vgs if vds is None else vds
+        return float(table.at(finger_um, length_um, vgs, max(drain, table.bounds["vds"][0]), vsb)["id"]) * finger_um - current
+
+    low, high = table.bounds["vgs"]
+    try:
+        if excess(high) < 0:
+            raise SizingError(f"{table.name}: a {finger_um:g}/{length_um:g} um finger carries less than {current:.3g} A "
+                              f"at VGS {high:g} V")
+        vgs = brentq(excess, low, high, xtol=1e-7)
+        drain = vgs if vds is None else vds
+        values = {name: float(value) for name, value in table.at(finger_um, length_um, vgs, max(drain, table.bounds["vds"][0]), vsb).items()}
+    except lut.LutError as error:
+        raise SizingError(str(error)) from None
+    values = {name: value * finger_um if "/um" in lut.QUANTITIES[name][1] else value for name, value in values.items()}
+    return {"vgs": vgs, "vds": drain, "vsb": vsb, **values, "gm_id": values["gm"] / values["id"],
+            "vdsat": saturation_voltage(current, values["gm"])}
 
 
 def apart_pairs(devices, rules):
@@ -114,12 +147,78 @@ def apart_pairs(devices, rules):
     return pairs
 
 
-def headroom_margin(headroom, saturation, required, vdd_min):
+def headroom_margin(headroom, saturation, required, where):
     """What is left of the headroom over B once M4 and M3 take their saturation voltages."""
     margin = headroom - saturation
     if margin < required:
-        raise SizingError(f"headroom margin {margin:.4f} V is below {required} V at VDD {vdd_min} V")
+        raise SizingError(f"headroom margin {margin:.4f} V is below {required} V at {where}")
     return margin
+
+
+SOURCE_TERMS = ("filter kT/C", "M4 white", "reference white")
+PREDICTED = ("vgs", "vds", "vsb", "id", "gm", "gds", "gm_id", "vdsat", "cgg")
+
+
+def ramp_noise(bias, corner, units, unit_resistance, filter_resistance, decoupling, ratio, end_v, capacitance):
+    """The ramp's noise at B (V rms) term by term at one corner: the filter's kT/C on M4's gate through its Gm/I,
+    M4's white noise with r4, the reference M5 with r5 through the filter's pole, and the reset kT/C. T is the
+    START-to-B time at the nominal slope."""
+    kelvin = corner.temp + 273.15
+    source, reference = bias["m4"], bias["m5"]
+    r4, r5 = unit_resistance / units, unit_resistance / 2
+    gm4, gmb4, sid4 = (units * source[key] for key in ("gm", "gmb", "sid"))
+    gm5, gmb5, sid5 = (2 * reference[key] for key in ("gm", "gmb", "sid"))
+    current = units * source["id"]
+    duration = end_v * capacitance / current
+    resistance = 1 / noise_terms.degenerated(gm5, gmb5, r5)
+    gate = decoupling + units * source["cgg"]
+    pole = noise_terms.filter_pole(filter_resistance, resistance, gate)
+    return {
+        "filter kT/C": noise_terms.filter_term(end_v, noise_terms.degenerated(gm4, gmb4, r4) / current, kelvin, gate,
+                                               filter_resistance, resistance),
+        "M4 white": noise_terms.white_term(noise_terms.source_power(sid4, gm4, gmb4, r4, kelvin), duration, capacitance),
+        "reference white": noise_terms.reference_term(noise_terms.source_power(sid5, gm5, gmb5, r5, kelvin), ratio,
+                                                      duration, capacitance, pole),
+        "reset kT/C": noise_terms.ktc_term(kelvin, capacitance),
+    }
+
+
+def check_saturation(biases):
+    """Stops where M4, m6 or M3 at B leaves saturation at a corner."""
+    for name, entry in biases.items():
+        for device, margin in (("M4", entry["m4_margin"]), ("m6", entry["m6_margin"]), ("M3 at B", entry["m3_margin"])):
+            if margin < 0:
+                raise SizingError(f"{name}: {device} is {-margin * 1000:.3g} mV short of its saturation voltage")
+
+
+def ramp_bias(tables, corner, choice, bias, source_finger, cascode_finger, reference_finger, unit_current, branch_current,
+              end_v):
+    """Operating points of M4, M5, M3, m6 and mcd at one corner, and the saturation margins that the bias branch
+    leaves them. mcd sets vcas, so V_SD4 = V_shift + V_SG,mcd - V_SG3 and V_SD5 = V_shift + V_SG,mcd - V_SG6, and
+    m6's drain is M5's gate, so V_SD6 = V_SG5 - V_SD5. M3 at B keeps V_SD3 = VDD - V_R - V_SD4 - B."""
+    pmos = tables("sg13_lv_pmos", corner)
+    degeneration, probe = choice["degeneration_v"], choice["vds_probe_v"]
+    source = bias_at(pmos, source_finger, choice["source_l_um"], unit_current, probe, degeneration)
+    diode = bias_at(pmos, bias["diode_w_um"], bias["diode_l_um"], branch_current, vsb=degeneration + bias["shift_v"])
+
+    def cascode_of(finger):
+        drain_source = probe
+        for _ in range(FINGER_ROUNDS):
+            device = bias_at(pmos, finger, choice["cascode_l_um"], unit_current, probe, degeneration + drain_source)
+            settled = bias["shift_v"] + diode["vgs"] - device["vgs"]
+            if abs(settled - drain_source) < 1e-5:
+                return device, settled
+            drain_source = settled
+        raise SizingError(f"{corner.name}: the cascode's body bias does not settle")
+
+    cascode, source_vds = cascode_of(cascode_finger)
+    reference_cascode, reference_vds = cascode_of(reference_finger)
+    reference_cascode_vds = source["vgs"] - reference_vds
+    top = corner.vdd - degeneration - source_vds - end_v
+    return {"m4": source, "m5": source, "m3": cascode, "m6": reference_cascode, "mcd": diode,
+            "m4_vds": source_vds, "m5_vds": reference_vds, "m6_vds": reference_cascode_vds,
+            "m4_margin": source_vds - source["vdsat"], "m6_margin": reference_cascode_vds - reference_cascode["vdsat"],
+            "m3_margin": top - cascode["vdsat"]}
 
 
 def mos(name, model, drain, gate, source, bulk, finger_um, fingers, length_um):
@@ -151,8 +250,8 @@ def resistor(name, model, plus, minus, resistance, width_um, longest_um):
              "w_um": snap(width_um), "l_um": length} for index, piece in enumerate(names)]
 
 
-def size_ramp(inputs, corners, work):
-    """Device list and reasoning of the ramp generator."""
+def size_ramp(inputs, corners, tables):
+    """Device list, reasoning and predicted operating points of the ramp generator; tables is a Tables."""
     missing = [name for name in ("converter", "ramp", "cascode_bias", "end_of_ramp", "apart") if name not in inputs]
     if missing:
         raise SizingError(f"sizing inputs lack the tables {', '.join(missing)}")
@@ -185,43 +284,71 @@ def size_ramp(inputs, corners, work):
                "the comparator, the devices and the wiring make up the rest of the node")
 
     vdd_min = min(corner.vdd for corner in corners)
-    source_vdsat = 2 / choice["source_gm_id"]
-    cascode_vdsat = 2 / choice["cascode_gm_id"]
     degeneration = choice["degeneration_v"]
     headroom = step("headroom at the lowest supply", "VDD_min - B", vdd_min - numbers.end_v, "V", "the ramp must stay linear up to B at the lowest supply")
-    needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4", source_vdsat + cascode_vdsat, "V", "M4 and M3 in series must both stay saturated")
-    step("headroom margin", "VDD_min - B - V_R - 2 I / gm3 - 2 I / gm4",
-         headroom_margin(headroom, needed + degeneration, choice["headroom_margin_v"], vdd_min), "V",
-         "what is left for the reset switch and for process spread once the degeneration drop V_R is taken")
-    step("source transconductance over current", "Gm / I = (gm/ID) / (1 + (gm/ID) V_R)",
-         choice["source_gm_id"] / (1 + choice["source_gm_id"] * degeneration), "1/V",
-         "a noise voltage on M4's gate moves the slope by this fraction per volt, and M4's own noise falls with it")
 
     unit_current = choice["ibias_a"] / 2
     units = round(2 * ratio)
-    folder = Path(work)
-    source_density = step("M4 current density", "I_D / W at gm/ID and L, tt probe",
-                          density_at("sg13_lv_pmos", choice["source_gm_id"], choice["source_l_um"],
-                                     choice["vds_probe_v"], typical, folder / "source"), "A/um",
-                          "long for low flicker noise, and at a gm/ID that keeps M4's saturation voltage clear of B")
-    cascode_density = step("M3 current density", "I_D / W at gm/ID and L, tt probe",
-                           density_at("sg13_lv_pmos", choice["cascode_gm_id"], choice["cascode_l_um"],
-                                      choice["vds_probe_v"], typical, folder / "cascode"), "A/um",
-                           "weak inversion keeps the cascode's saturation voltage small")
-    source_finger = step("M4 and M5 finger width", "W_unit = (ibias / 2) / density", unit_current / source_density, "um",
-                         "each unit carries half the reference current")
-    cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / density", unit_current / cascode_density, "um",
-                          "each unit carries half the reference current")
+    pmos = tables("sg13_lv_pmos", typical)
+    bias = inputs["cascode_bias"]
+    branch_current = bias["mirror_fingers"] / 2 * choice["ibias_a"]
+    source_finger = step("M4 and M5 finger width", "W_unit = (ibias / 2) / (I_D / W)(gm/ID, L, W_unit), tt",
+                         finger_at(pmos, choice["source_gm_id"], choice["source_l_um"], choice["vds_probe_v"],
+                                   degeneration, unit_current), "um",
+                         "each unit carries half the reference current, long for low flicker noise, and at a gm/ID that "
+                         "keeps M4's saturation voltage clear of B; the table is read at the finger's own width and at "
+                         "VSB = V_R")
+
+    # M3's source sits V_R plus M4's drain-source voltage under vdd, which the bias branch sets from M3's own VGS
+    diode = bias_at(pmos, bias["diode_w_um"], bias["diode_l_um"], branch_current, vsb=degeneration + bias["shift_v"])
+    source_vds = choice["vds_probe_v"]
+    for _ in range(FINGER_ROUNDS):
+        cascode_finger = finger_at(pmos, choice["cascode_gm_id"], choice["cascode_l_um"], choice["vds_probe_v"],
+                                   degeneration + source_vds, unit_current)
+        cascode = bias_at(pmos, cascode_finger, choice["cascode_l_um"], unit_current, choice["vds_probe_v"],
+                          degeneration + source_vds)
+        settled = bias["shift_v"] + diode["vgs"] - cascode["vgs"]
+        if abs(settled - source_vds) < 1e-5:
+            break
+        source_vds = settled
+    else:
+        raise SizingError("M4's drain-source voltage and M3's body bias do not settle")
+    cascode_finger = step("M3 and M6 finger width", "W_unit = (ibias / 2) / (I_D / W)(gm/ID, L, W_unit), tt",
+                          cascode_finger, "um",
+                          "weak inversion keeps the cascode's saturation voltage small; read at VSB = V_R + V_SD4, with "
+                          "V_SD4 = V_shift + V_SG,mcd - V_SG3 from the bias branch")
     reference_cascode_finger = step("M6 finger width", "W_6 = fraction W_unit",
                                     choice["reference_cascode_fraction"] * cascode_finger, "um",
                                     "a narrower cascode puts M5's drain a little higher than M4's, which leaves m6 a "
                                     "margin over its saturation voltage where M5's gate-source voltage is smallest (fast, hot)")
 
+    # Operating points at every corner, each device at its own current
+    biases = {corner.name: ramp_bias(tables, corner, choice, bias, snap(source_finger), snap(cascode_finger),
+                                     snap(reference_cascode_finger), unit_current, branch_current, numbers.end_v)
+              for corner in corners}
+    at_tt = biases[typical.name]
+    needed = step("saturation voltages", "2 I / gm3 + 2 I / gm4 at the tables' bias, tt",
+                  at_tt["m3"]["vdsat"] + at_tt["m4"]["vdsat"], "V", "M4 and M3 in series must both stay saturated")
+    margins = {name: vdd - numbers.end_v - degeneration - entry["m3"]["vdsat"] - entry["m4"]["vdsat"]
+               for (name, entry), vdd in zip(biases.items(), (corner.vdd for corner in corners))}
+    least = min(margins, key=margins.get)
+    step("headroom margin", "VDD - B - V_R - 2 I / gm3 - 2 I / gm4, least over the corners",
+         headroom_margin(margins[least], 0.0, choice["headroom_margin_v"], least), "V",
+         "what is left for the reset switch and for process spread once the degeneration drop V_R is taken")
+    check_saturation(biases)
+    step("least saturation margins", "V_SD - 2 I / gm of M4, m6 and M3 at B, least over the corners",
+         min(min(entry["m4_margin"], entry["m6_margin"], entry["m3_margin"]) for entry in biases.values()), "V",
+         "the bias branch sets M4's and M5's drain-source voltages from the gate-source voltages of mcd, M3 and m6, so "
+         "each corner is read from its own tables")
+    step("source transconductance over current", "Gm / I = (gm/ID) / (1 + (gm/ID) V_R)",
+         choice["source_gm_id"] / (1 + choice["source_gm_id"] * degeneration), "1/V",
+         "a noise voltage on M4's gate moves the slope by this fraction per volt, and M4's own noise falls with it")
+
     unit_resistance = step("degeneration per unit", "R_unit = V_R / (ibias / 2)", degeneration / unit_current, "ohm",
                            "M4, M5 and mcp are made of units and each unit's source sits V_R under vdd, so the mirror "
                            "ratio holds")
-    bias, end = inputs["cascode_bias"], inputs["end_of_ramp"]
-    branch = step("cascode bias branch", "I_cas = (mirror fingers / 2) ibias", bias["mirror_fingers"] / 2 * choice["ibias_a"], "A",
+    end = inputs["end_of_ramp"]
+    branch = step("cascode bias branch", "I_cas = (mirror fingers / 2) ibias", branch_current, "A",
                   "a branch of its own, so that the ramp's displacement current through M3's gate never reaches the mirror's "
                   "gate node, which the bias filter integrates")
     diode_resistance = step("cascode bias resistor", "R_d = (V_R + V_shift) / I_cas", (degeneration + bias["shift_v"]) / branch,
@@ -232,6 +359,25 @@ def size_ramp(inputs, corners, work):
                              1 / (2 * math.pi * choice["filter_pole_hz"] * decoupling), "ohm",
                              "M5's noise reaches M4 only below the pole, which M4's gate capacitance lowers further, and "
                              "the filter settles within a few microseconds of power-up")
+
+    # Noise at B, term by term at every corner, from the tables' operating points
+    noise = {corner.name: ramp_noise(biases[corner.name], corner, units, unit_resistance, filter_resistance, decoupling,
+                                     ratio, numbers.end_v, total) for corner in corners}
+    for name, terms in noise.items():
+        source = math.sqrt(sum(terms[term] ** 2 for term in SOURCE_TERMS))
+        if source > choice["noise_share_v"]:
+            largest = max(SOURCE_TERMS, key=terms.get)
+            raise SizingError(f"{name}: the ramp's noise at B, {source * 1e3:.3f} mV, passes its share of "
+                              f"{choice['noise_share_v'] * 1e3:g} mV; the largest term is {largest}, "
+                              f"{terms[largest] * 1e3:.3f} mV")
+        if terms["reset kT/C"] > choice["ktc_noise_v"]:
+            raise SizingError(f"{name}: the reset kT/C, {terms['reset kT/C'] * 1e3:.4f} mV, passes its share of "
+                              f"{choice['ktc_noise_v'] * 1e3:g} mV")
+    worst = max(noise, key=lambda name: math.hypot(*(noise[name][term] for term in SOURCE_TERMS)))
+    step("ramp noise at B, worst corner", "sqrt(filter^2 + M4^2 + reference^2), white parts",
+         math.sqrt(sum(noise[worst][term] ** 2 for term in SOURCE_TERMS)), "V",
+         f"at {worst}: filter kT/C through M4's Gm/I, M4's white noise with r4 and the filtered reference, within the "
+         "ramp's share; the flicker parts are left out, so the noise bench reads more")
 
     mim_side = step("ramp MIM side", "square cap_cmim", snap(mim_side_um(mim)), "um", "square, from 1.5 fF/um2 and 40 aF/um")
     decoupling_side = step("decoupling MIM side", "square cap_cmim", snap(mim_side_um(decoupling)), "um",
@@ -283,13 +429,20 @@ def size_ramp(inputs, corners, work):
         "apart": apart_pairs(devices, inputs["apart"]),
         "numbers": numbers.table(),
         "predicted": {"current_a": current, "capacitance_f": total, "slope_v_per_us": slope * 1e-6,
-                      "headroom_v": headroom, "saturation_v": needed},
+                      "headroom_v": headroom, "saturation_v": needed,
+                      "noise_mv": 1e3 * math.sqrt(sum(noise[typical.name][term] ** 2 for term in SOURCE_TERMS))},
+        "corners": {name: {"devices": {device: {key: entry[device][key] for key in PREDICTED}
+                                       for device in ("m4", "m5", "m3", "m6", "mcd")},
+                           "margins_v": {device: entry[f"{device}_margin"] for device in ("m4", "m6", "m3")},
+                           "noise_mv": {term: 1e3 * value for term, value in noise[name].items()}}
+                    for name, entry in biases.items()},
         "steps": steps,
     }
 
 
-def size_comparator(inputs, ramp):
-    """Device list and reasoning of the folded comparator, biased from a copy of the ramp's reference finger."""
+def size_comparator(inputs, ramp, tables, corners):
+    """Device list and reasoning of the folded comparator, biased from a copy of the ramp's reference finger, with
+    its input window checked at both ends at every corner; tables is a Tables."""
     if "comparator" not in inputs:
         raise SizingError("sizing inputs lack the table comparator")
     choice = inputs["comparator"]
@@ -336,6 +489,33 @@ def size_comparator(inputs, ramp):
     model = inputs["ramp"]["degeneration_model"]
     p_finger = choice["bias_p_w_um"] / choice["diode_fingers"]
     pair_finger = choice["pair_w_um"] / choice["pair_fingers"]
+
+    # Window at both ends at every corner, each side of the pair at half the tail current that the bias mirrors
+    # deliver at the tables' bias
+    numbers = paper.from_inputs(inputs["converter"])
+    window = {corner.name: comparator_window(tables, corner, choice, snap(pair_finger), snap(p_finger), unit,
+                                             numbers.start_v, numbers.end_v) for corner in corners}
+    for name, entry in window.items():
+        for end, margin in (("A", entry["bottom_v"]), ("B", entry["top_v"])):
+            if margin < 0:
+                device = "the pair" if end == "A" else "the tail"
+                raise SizingError(f"{name}: no window at {end}, {device} is {-margin * 1000:.1f} mV short of its "
+                                  f"saturation voltage")
+    bottom = min(window, key=lambda name: window[name]["bottom_v"])
+    top = min(window, key=lambda name: window[name]["top_v"])
+    step("window at A", "A + V_SG,pair - V_F - 2 I / gm of the pair, least over the corners", window[bottom]["bottom_v"],
+         "V", f"at {bottom}: the pair stays saturated with A on its gates")
+    step("window at B", "VDD - B - V_SG,pair - 2 I / gm of the tail, least over the corners", window[top]["top_v"], "V",
+         f"at {top}: the tail stays saturated with B on the pair's gates")
+    typical = next(corner for corner in corners if corner.name == "tt")
+    step("bias mirror gain", "I(mnp) / I(mnb) at the tables' bias, tt", window[typical.name]["gain"], "",
+         "mnp's drain sits at vdd less mpd's gate-source voltage and mnb's at its own gate, so the weak-inversion "
+         "mirror carries more than the unit it copies")
+    step("tail current at the tables' bias", "I_t at mid-span, tt", window[typical.name]["tail_a"], "A",
+         "mt copies mpd's current at the drain-source voltage that the pair leaves it")
+    pair_gm = step("pair transconductance", "gm = (gm/ID) I_t / 2 of mr at the tables' bias, mid-span, tt",
+                   window[typical.name]["middle"]["gm"] * choice["pair_fingers"], "S",
+                   "each input device at half the tail current at the crossing")
     devices = [
         mos("mb", "sg13_lv_pmos", "vbn", "ibias", "sb", "vdd", reference["w_um"] / reference["ng"], 1, reference["l_um"]),
         *resistor("rb", model, "vdd", "sb", degeneration, width, longest),
@@ -365,9 +545,64 @@ def size_comparator(inputs, ramp):
         "ports": ["vdd", "vss", "ibias", "vin", "ramp", "stop"],
         "devices": devices,
         "predicted": {"tail_a": tail, "gate_a": gate, "sink_a": sink, "stage_a": stage,
-                      "supply_a": 2 * unit + 2 * sink + gate + stage},
+                      "supply_a": 2 * unit + 2 * sink + gate + stage, "pair_gm_s": pair_gm},
+        "corners": {name: {"window_v": {"A": entry["bottom_v"], "B": entry["top_v"]},
+                           "mirror_gain": entry["gain"], "tail_a": entry["tail_a"],
+                           "devices": {"mr at A": {key: entry["pair"][key] for key in PREDICTED},
+                                       "mr": {key: entry["middle"][key] for key in PREDICTED},
+                                       "mt at B": {key: entry["tail"][key] for key in PREDICTED}}}
+                    for name, entry in window.items()},
         "steps": steps,
     }
+
+
+def comparator_window(tables, corner, choice, pair_finger, tail_finger, unit, low, high):
+    """What the pair and the tail keep over their saturation voltages at the two ends of the input range, with each
+    side of the pair at half the tail current. mnb copies the bias unit into mnp, whose drain sits on the diode mpd,
+    and mt copies mpd at the drain-source voltage that the pair leaves it. The pair's n-well is its source, so its
+    VSB is 0. Also the pair at mid-span, for its transconductance."""
+    nmos, pmos = tables("sg13_lv_nmos", corner), tables("sg13_lv_pmos", corner)
+    diode = bias_at(nmos, choice["bias_n_w_um"], choice["bias_n_l_um"], unit)
+    mirrored = unit
+    for _ in range(FINGER_ROUNDS):
+        reference = bias_at(pmos, tail_finger, choice["bias_p_l_um"], mirrored / choice["diode_fingers"])
+        drain = max(corner.vdd - reference["vgs"], nmos.bounds["vds"][0])
+        try:
+            settled = float(nmos.at(choice["bias_n_w_um"], choice["bias_n_l_um"], diode["vgs"], drain)["id"]) * choice["bias_n_w_um"]
+        except lut.LutError as error:
+            raise SizingError(str(error)) from None
+        if abs(settled - mirrored) < 1e-6 * unit:
+            break
+        mirrored = settled
+    else:
+        raise SizingError(f"{corner.name}: the comparator's bias mirror does not settle")
+
+    def at_level(level):
+        tail = choice["tail_fingers"] * mirrored / choice["diode_fingers"]
+        for _ in range(FINGER_ROUNDS):
+            pair = bias_at(pmos, pair_finger, choice["pair_l_um"], tail / 2 / choice["pair_fingers"],
+                           max(level - choice["fold_v"], 0.05), 0.0)
+            source_drain = max(corner.vdd - level - pair["vgs"], pmos.bounds["vds"][0])
+            try:
+                settled = choice["tail_fingers"] * tail_finger * float(
+                    pmos.at(tail_finger, choice["bias_p_l_um"], reference["vgs"], source_drain)["id"])
+            except lut.LutError as error:
+                raise SizingError(str(error)) from None
+            if abs(settled - tail) < 1e-6 * tail:
+                break
+            tail = settled
+        side = tail / 2 / choice["pair_fingers"]
+        pair = bias_at(pmos, pair_finger, choice["pair_l_um"], side, max(level + pair["vgs"] - choice["fold_v"], 0.05), 0.0)
+        tail_device = bias_at(pmos, tail_finger, choice["bias_p_l_um"], tail / choice["tail_fingers"],
+                              max(corner.vdd - level - pair["vgs"], pmos.bounds["vds"][0]), 0.0)
+        return pair, tail_device, tail
+
+    pair_low, _, _ = at_level(low)
+    pair_high, tail_high, _ = at_level(high)
+    middle, _, tail_middle = at_level((low + high) / 2)
+    return {"pair": pair_low, "tail": tail_high, "middle": middle, "gain": mirrored / unit, "tail_a": tail_middle,
+            "bottom_v": low + pair_low["vgs"] - choice["fold_v"] - pair_low["vdsat"],
+            "top_v": corner.vdd - high - pair_high["vgs"] - tail_high["vdsat"]}
 
 
 def converter(ramp, comparator):

@@ -3,13 +3,19 @@ import json
 
 import pytest
 
-from fracdelay_sizer import netlist, sizing
+from pathlib import Path
+
+from fracdelay_sizer import kit, netlist, sizing
 
 # the parts of the ramp's sizing result that the comparator reads
 RAMP = {"cell": "vtc_ramp", "ports": ["vdd", "vss", "ibias", "start", "ramp"],
         "devices": [{"name": "m5", "model": "sg13_lv_pmos", "pins": {"d": "x5", "g": "ibias", "s": "s5", "b": "vdd"},
                      "w_um": 6.22, "l_um": 4.0, "ng": 2}],
         "steps": [{"step": "degeneration per unit", "equation": "", "value": 140e3, "unit": "ohm", "reason": ""}]}
+
+
+TABLES = sizing.Tables(Path(__file__).resolve().parents[1] / "build" / "lut")
+CORNERS = kit.corners(Path(__file__).resolve().parents[1] / "signoff" / "vtc.limits.toml")
 
 
 @pytest.fixture
@@ -19,7 +25,7 @@ def inputs():
 
 @pytest.fixture
 def record(inputs):
-    return sizing.size_comparator(inputs, RAMP)
+    return sizing.size_comparator(inputs, RAMP, TABLES, CORNERS)
 
 
 def step(record, name):
@@ -80,9 +86,9 @@ def test_common_gate_current_at_half_the_tail_fails(inputs):
     starved = copy.deepcopy(inputs)
     starved["comparator"]["gate_fingers"] = starved["comparator"]["tail_fingers"] // 2
     with pytest.raises(sizing.SizingError, match="half the tail"):
-        sizing.size_comparator(starved, RAMP)
+        sizing.size_comparator(starved, RAMP, TABLES, CORNERS)
     starved["comparator"]["gate_fingers"] += 1
-    assert step(sizing.size_comparator(starved, RAMP), "common-gate current at balance") > 0
+    assert step(sizing.size_comparator(starved, RAMP, TABLES, CORNERS), "common-gate current at balance") > 0
 
 
 @pytest.mark.parametrize("key, value", [("tail_fingers", 0), ("gate_fingers", 2.5), ("pair_fingers", True),
@@ -91,18 +97,18 @@ def test_garbled_comparator_input_fails(inputs, key, value):
     broken = copy.deepcopy(inputs)
     broken["comparator"][key] = value
     with pytest.raises(sizing.SizingError, match=key):
-        sizing.size_comparator(broken, RAMP)
+        sizing.size_comparator(broken, RAMP, TABLES, CORNERS)
 
 
 def test_missing_comparator_table_fails(inputs):
     del inputs["comparator"]
     with pytest.raises(sizing.SizingError, match="comparator"):
-        sizing.size_comparator(inputs, RAMP)
+        sizing.size_comparator(inputs, RAMP, TABLES, CORNERS)
 
 
 def test_ramp_without_its_reference_fails(inputs):
     with pytest.raises(sizing.SizingError, match="m5"):
-        sizing.size_comparator(inputs, dict(RAMP, devices=[]))
+        sizing.size_comparator(inputs, dict(RAMP, devices=[]), TABLES, CORNERS)
 
 
 def test_comparator_netlist_lines(record):
@@ -138,3 +144,51 @@ def test_converter_with_an_inner_net_fails(record):
     top["instances"][1]["pins"]["stop"] = "x"
     with pytest.raises(netlist.NetlistError, match="no port"):
         netlist.render_top(top, {"vtc_ramp": RAMP["ports"], "vtc_comparator": record["ports"]})
+
+
+# Window from the tables
+
+def test_window_by_hand_at_every_corner(record):
+    for name, entry in record["corners"].items():
+        pair = entry["devices"]["mr at A"]
+        assert entry["window_v"]["A"] == pytest.approx(0.09375 + pair["vgs"] - 0.015 - 2 * pair["id"] / pair["gm"], abs=1e-6)
+        # the bias mirror delivers more than the unit it copies, 1.4 uA of tail at tt in simulation
+        assert 1.0 < entry["mirror_gain"] < 1.8
+        assert 40 * pair["id"] == pytest.approx(entry["tail_a"], rel=0.1)
+    assert step(record, "window at A") == pytest.approx(min(entry["window_v"]["A"] for entry in record["corners"].values()))
+    assert step(record, "window at B") == pytest.approx(min(entry["window_v"]["B"] for entry in record["corners"].values()))
+
+
+def bottom_at(inputs, fold):
+    choice = dict(inputs["comparator"], fold_v=fold)
+    corner = next(corner for corner in CORNERS if corner.name == "ff_hot")
+    return sizing.comparator_window(TABLES, corner, choice, 5.0, 4.0, 0.5e-6, 0.09375, 0.69375)["bottom_v"]
+
+
+@pytest.mark.parametrize("offset, short", [(0.5e-3, True), (-0.5e-3, False)])
+def test_window_at_a_either_side_of_its_end(inputs, offset, short):
+    # the fold voltage at which the window at A closes at ff_hot, by bisection
+    low, high = 0.015, 0.2
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if bottom_at(inputs, middle) > 0 else (low, middle)
+    inputs["comparator"]["fold_v"] = low + offset
+    if short:
+        with pytest.raises(sizing.SizingError, match="ff_hot: no window at A, the pair is"):
+            sizing.size_comparator(inputs, RAMP, TABLES, CORNERS)
+    else:
+        sizing.size_comparator(inputs, RAMP, TABLES, CORNERS)
+
+
+def test_window_at_b_closes_with_a_narrow_tail(inputs):
+    inputs["comparator"]["bias_p_w_um"] = 1.6
+    with pytest.raises(sizing.SizingError, match="ss_cold: no window at B, the tail is"):
+        sizing.size_comparator(inputs, RAMP, TABLES, CORNERS)
+
+
+def test_pair_transconductance_from_its_operating_point(record):
+    pair = record["corners"]["tt"]["devices"]["mr"]
+    assert record["predicted"]["pair_gm_s"] == pytest.approx(20 * pair["gm"], rel=1e-12)
+    assert 40 * pair["id"] == pytest.approx(record["corners"]["tt"]["tail_a"], rel=1e-6)
+    # weak inversion at about 35 nA a finger, gm/ID near its peak
+    assert 20 < pair["gm_id"] < 30

@@ -12,6 +12,8 @@ import pytest
 from fracdelay_sizer import kit, netlist, ngspice, sizing
 
 ROOT_INPUTS = "sizing/vtc.toml"
+# The tables that make lut sweeps; make test sweeps them first
+TABLES = sizing.Tables(Path(__file__).resolve().parents[1] / "build" / "lut")
 
 
 def test_mim_side_for_one_picofarad():
@@ -35,7 +37,7 @@ def record(tmp_path_factory):
     from fracdelay_sizer import sizing as module
     inputs = module.load_inputs(ROOT_INPUTS)
     corners = kit.corners("signoff/vtc.limits.toml")
-    return module.size_ramp(inputs, corners, tmp_path_factory.mktemp("sizing"))
+    return module.size_ramp(inputs, corners, TABLES)
 
 
 def step(record, name):
@@ -49,7 +51,8 @@ def test_first_cut_against_hand_values(record):
     assert step(record, "ramp current") == pytest.approx(3.5e-6)
     assert step(record, "ramp-node capacitance") == pytest.approx(3.5e-6 / 2.4e6)
     assert step(record, "headroom at the lowest supply") == pytest.approx(1.14 - 0.69375)
-    assert step(record, "saturation voltages") == pytest.approx(2 / 14 + 2 / 25)
+    # M4 and M3 are sized at gm/ID 14 and 25 at tt, read back at the snapped fingers and the settled bias
+    assert step(record, "saturation voltages") == pytest.approx(2 / 14 + 2 / 25, rel=0.02)
     assert step(record, "cascode bias branch") == pytest.approx(0.5e-6)
     # 14 / (1 + 14 * 0.07) = 7.0707; 0.07 V / 0.5 uA = 140 kOhm; (0.07 + 0.025) V / 0.5 uA = 190 kOhm
     assert step(record, "source transconductance over current") == pytest.approx(7.0707, rel=1e-4)
@@ -62,10 +65,9 @@ def test_first_cut_against_hand_values(record):
 @pytest.mark.parametrize("quotient, ratio", [(7.0, 3.5), (7.00001, 4.0)])
 def test_mirror_ratio_either_side_of_a_half_step(tmp_path, inputs, corners, monkeypatch, quotient, ratio):
     # C s / ibias of exactly 3.5 is seven half steps, so N = 3.5, which must not round up to 4
-    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
     kt = sizing.BOLTZMANN * (85 + 273.15)
     inputs["ramp"]["ktc_noise_v"] = math.sqrt(kt * 2.4e6 / (quotient * 0.5 * 1e-6))
-    record = sizing.size_ramp(inputs, corners, tmp_path)
+    record = sizing.size_ramp(inputs, corners, TABLES)
     assert step(record, "ramp capacitance for kT/C") == pytest.approx(quotient * 0.5e-6 / 2.4e6, rel=1e-12)
     assert step(record, "mirror ratio") == ratio
 
@@ -163,11 +165,10 @@ def test_resistor_shorter_than_its_ends_fails():
         sizing.resistor("rx", "rhigh", "top", "bottom", 300.0, 0.5, 40.0)
 
 
-def test_unknown_resistor_model_fails(tmp_path, inputs, corners, monkeypatch):
-    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
+def test_unknown_resistor_model_fails(inputs, corners):
     inputs["ramp"]["degeneration_model"] = "nokit_poly"
     with pytest.raises(sizing.SizingError, match="degeneration_model 'nokit_poly'"):
-        sizing.size_ramp(inputs, corners, tmp_path)
+        sizing.size_ramp(inputs, corners, TABLES)
 
 
 def test_cascode_gate_has_its_own_branch(record):
@@ -214,31 +215,65 @@ def test_start_has_no_signal_neighbours(record):
 def test_missing_input_table_is_named(tmp_path, inputs, corners, table):
     del inputs[table]
     with pytest.raises(sizing.SizingError, match=table):
-        sizing.size_ramp(inputs, corners, tmp_path)
+        sizing.size_ramp(inputs, corners, TABLES)
 
 
-def test_higher_gm_id_gives_lower_density(tmp_path, corners):
-    typical = corners[0]
-    strong = sizing.density_at("sg13_lv_pmos", 8, 4.0, 0.3, typical, tmp_path / "strong")
-    weak = sizing.density_at("sg13_lv_pmos", 9, 4.0, 0.3, typical, tmp_path / "weak")
-    assert weak < strong
+def finger_point(corners, device, gm_id, length_um, vsb):
+    table = TABLES(device, corners[0])
+    finger = sizing.finger_at(table, gm_id, length_um, 0.3, vsb, 0.5e-6)
+    return table, finger, sizing.bias_at(table, finger, length_um, 0.5e-6, 0.3, vsb)
 
 
-def test_gm_id_out_of_reach_fails(tmp_path, corners):
-    with pytest.raises(sizing.SizingError, match="gm/ID 60"):
-        sizing.density_at("sg13_lv_pmos", 60, 4.0, 0.3, corners[0], tmp_path)
+@pytest.mark.parametrize("device, gm_id, length_um, vsb", [("sg13_lv_pmos", 14, 4.0, 0.07), ("sg13_lv_nmos", 20, 2.0, 0.0)])
+def test_finger_at_its_own_width_against_a_second_simulation(tmp_path, corners, device, gm_id, length_um, vsb):
+    # one finger of the width found, at the VGS found, carries the current at the gm/ID in ngspice
+    _, finger, bias = finger_point(corners, device, gm_id, length_um, vsb)
+    sign = -1 if device.endswith("pmos") else 1
+    point = f"@n.xm1.n{device}"
+    deck = "\n".join([f"finger {device}", *kit.model_lines(corners[0]), f".temp {corners[0].temp}",
+                      f"vd d 0 {sign * 0.3}", f"vg g 0 {sign * bias['vgs']:.9f}", f"vb b 0 {-sign * vsb}",
+                      f"xm1 d g 0 b {device} w={sizing.snap(finger)}u l={length_um}u ng=1 m=1",
+                      ".control", "set num_threads=1", "option numdgt=10", "op",
+                      f"let current = abs({point}[ids])", f"let ratio = abs({point}[gm]) / current", "print current ratio",
+                      ".endc", ".end", ""])
+    figures = ngspice.run(deck, tmp_path, "finger")
+    snapped = sizing.snap(finger) / finger
+    assert figures["current"] == pytest.approx(0.5e-6 * snapped, rel=0.01)
+    assert figures["ratio"] == pytest.approx(gm_id, rel=0.01)
 
 
-def test_headroom_shortfall_fails(tmp_path, inputs, corners):
-    starved = copy.deepcopy(inputs)
-    starved["ramp"]["source_gm_id"] = 4.0
-    with pytest.raises(sizing.SizingError, match="headroom margin"):
-        sizing.size_ramp(starved, corners, tmp_path)
+def test_finger_is_read_at_its_own_width(corners):
+    # the density at 1 um would give a narrower M4 finger, 8 % by the finger check
+    table, finger, _ = finger_point(corners, "sg13_lv_pmos", 14, 4.0, 0.07)
+    at_one = 0.5e-6 / table.design(14, 1.0, 4.0, 0.3, 0.07)["id_per_um"]
+    assert finger > 1.05 * at_one
+
+
+@pytest.mark.parametrize("gm_id, current, message", [(60, 0.5e-6, "gm/ID 60"), (14, 20e-6, "outside the tables'"),
+                                                     (14, 0.01e-6, "outside the tables'")])
+def test_finger_out_of_reach_fails(corners, gm_id, current, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.finger_at(TABLES("sg13_lv_pmos", corners[0]), gm_id, 4.0, 0.3, 0.07, current)
+
+
+def test_bias_beyond_the_largest_current_fails(corners):
+    with pytest.raises(sizing.SizingError, match="carries less than"):
+        sizing.bias_at(TABLES("sg13_lv_nmos", corners[0]), 0.3, 8.0, 1e-3, 0.3, 0.0)
+
+
+def test_saturation_voltage_is_twice_i_over_gm():
+    assert sizing.saturation_voltage(1e-6, 20e-6) == pytest.approx(0.1)
+
+
+def test_headroom_shortfall_fails(inputs, corners):
+    inputs["ramp"]["degeneration_v"] = 0.3
+    with pytest.raises(sizing.SizingError, match="headroom margin -.* V is below 0.05 V at sf_hot"):
+        sizing.size_ramp(inputs, corners, TABLES)
 
 
 def test_corners_without_tt_fail(tmp_path, inputs, corners):
     with pytest.raises(sizing.SizingError, match="tt"):
-        sizing.size_ramp(inputs, corners[1:], tmp_path)
+        sizing.size_ramp(inputs, corners[1:], TABLES)
 
 
 def test_missing_inputs_fail(tmp_path):
@@ -282,53 +317,90 @@ def test_netlist_rejects_missing_pin(record):
 
 
 def test_size_command_without_pdk_fails(no_pdk, tmp_path):
+    # the tables carry the kit's hash, so they can't be read without the kit
+    (tmp_path / "lut").symlink_to(TABLES.folder)
     result = subprocess.run([sys.executable, "-m", "fracdelay_sizer", "--build", str(tmp_path), "size"],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "PDK_ROOT" in result.stderr
 
 
-# Headroom: 1.14 V - B - 0.07 - 2/14 - 2/25 = 0.1533929 V at gm/ID 14 and 25 with 70 mV of degeneration
-HEADROOM_MARGIN_V = 1.14 - 0.69375 - 0.07 - 2 / 14 - 2 / 25
+def test_size_command_without_tables_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "fracdelay_sizer", "--build", str(tmp_path), "size"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "sg13_lv_pmos_tt_27.npz is missing; run make lut" in result.stderr
 
 
-@pytest.mark.parametrize("required, short", [(HEADROOM_MARGIN_V + 1e-3, True), (HEADROOM_MARGIN_V - 1e-3, False)])
-def test_headroom_margin_either_side_of_its_limit(tmp_path, inputs, corners, monkeypatch, required, short):
-    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
-    inputs["ramp"]["headroom_margin_v"] = required
+@pytest.mark.parametrize("offset, short", [(1e-3, True), (-1e-3, False)])
+def test_headroom_margin_either_side_of_its_limit(record, inputs, corners, offset, short):
+    least = step(record, "headroom margin")
+    inputs["ramp"]["headroom_margin_v"] = least + offset
     if short:
-        with pytest.raises(sizing.SizingError, match="headroom margin 0.1534 V is below"):
-            sizing.size_ramp(inputs, corners, tmp_path)
+        with pytest.raises(sizing.SizingError, match=f"headroom margin {least:.4f} V is below"):
+            sizing.size_ramp(inputs, corners, TABLES)
     else:
-        record = sizing.size_ramp(inputs, corners, tmp_path)
-        assert step(record, "headroom margin") == pytest.approx(HEADROOM_MARGIN_V, abs=1e-9)
+        assert step(sizing.size_ramp(inputs, corners, TABLES), "headroom margin") == pytest.approx(least, abs=1e-9)
 
 
-def reference_density(device, gm_id, length_um, vds, corner, folder):
-    """The same density from ngspice's own gm and ids over a 1 mV sweep, a second simulation."""
-    sign = -1 if device.endswith("pmos") else 1
-    point = f"@n.xm1.n{device}"
-    deck = "\n".join([f"reference {device}", *kit.model_lines(corner), f".temp {corner.temp}",
-                      f"vd d 0 {sign * vds}", "vg g 0 0", f"xm1 d g 0 0 {device} w=1u l={length_um}u ng=1 m=1",
-                      ".control", "set num_threads=1", f"save {point}[gm] {point}[ids]",
-                      f"dc vg 0 {sign * corner.vdd} {sign * 0.001}", f"wrdata reference.txt {point}[gm] {point}[ids]",
-                      ".endc", ".end", ""])
-    ngspice.run(deck, folder, "reference")
-    data = np.loadtxt(folder / "reference.txt")
-    gm, current = np.abs(data[:, 1]), np.abs(data[:, 3])
-    keep = current > 1e-12
-    ratio, current = gm[keep] / current[keep], current[keep]
-    peak = np.argmax(ratio)
-    return float(np.interp(gm_id, ratio[peak:][::-1], current[peak:][::-1]))
+def test_headroom_margin_by_hand_at_its_corner(record, corners):
+    # VDD - B - V_R - 2 I / gm3 - 2 I / gm4 from the predicted operating points, least at the lowest supply
+    margins = {}
+    for corner in corners:
+        devices = record["corners"][corner.name]["devices"]
+        margins[corner.name] = corner.vdd - 0.69375 - 0.07 - devices["m3"]["vdsat"] - devices["m4"]["vdsat"]
+    assert step(record, "headroom margin") == pytest.approx(min(margins.values()), abs=1e-12)
+    assert min(margins, key=margins.get) in ("ss_cold", "sf_hot", "fs_cold")
 
 
-@pytest.mark.parametrize("device, gm_id, length_um", [("sg13_lv_pmos", 14, 4.0), ("sg13_lv_nmos", 20, 2.0)])
-def test_probe_density_against_a_second_simulation(tmp_path, corners, device, gm_id, length_um):
-    # The probe's 5 mV gradient lies within 0.15 % of ngspice's gm here; a 10 mV step is 0.4 to 0.5 % off.
-    typical = corners[0]
-    probed = sizing.density_at(device, gm_id, length_um, 0.3, typical, tmp_path / "probe")
-    assert probed == pytest.approx(reference_density(device, gm_id, length_um, 0.3, typical, tmp_path / "reference"),
-                                   rel=2.5e-3)
+def test_saturation_voltage_from_its_operating_point(record):
+    m4 = record["corners"]["tt"]["devices"]["m4"]
+    # the saturation voltage takes the current asked for, the table's id is within the root's tolerance of it
+    assert m4["vdsat"] == pytest.approx(2 * m4["id"] / m4["gm"], rel=1e-6)
+    assert m4["id"] == pytest.approx(0.5e-6, rel=1e-6)
+    assert record["predicted"]["saturation_v"] == pytest.approx(
+        m4["vdsat"] + record["corners"]["tt"]["devices"]["m3"]["vdsat"], rel=1e-12)
+
+
+@pytest.mark.parametrize("device", ["m4", "m6", "m3"])
+@pytest.mark.parametrize("margin, short", [(-1e-6, True), (1e-6, False)])
+def test_saturation_either_side_of_zero(device, margin, short):
+    biases = {"tt": {"m4_margin": 0.02, "m6_margin": 0.1, "m3_margin": 0.1},
+              "ff_hot": {"m4_margin": 0.02, "m6_margin": 0.1, "m3_margin": 0.1}}
+    biases["ff_hot"][f"{device}_margin"] = margin
+    if short:
+        name = {"m4": "M4", "m6": "m6", "m3": "M3 at B"}[device]
+        with pytest.raises(sizing.SizingError, match=f"ff_hot: {name} is 0.001 mV short"):
+            sizing.check_saturation(biases)
+    else:
+        sizing.check_saturation(biases)
+
+
+def test_bias_branch_too_low_takes_m4_out_of_saturation(inputs, corners):
+    inputs["cascode_bias"]["shift_v"] = -0.02
+    with pytest.raises(sizing.SizingError, match="M4 is .* short of its saturation voltage"):
+        sizing.size_ramp(inputs, corners, TABLES)
+
+
+@pytest.mark.parametrize("offset, passes", [(1e-6, True), (-1e-6, False)])
+def test_noise_share_either_side_of_the_prediction(record, inputs, corners, offset, passes):
+    worst = step(record, "ramp noise at B, worst corner")
+    inputs["ramp"]["noise_share_v"] = worst + offset
+    if passes:
+        sizing.size_ramp(inputs, corners, TABLES)
+    else:
+        with pytest.raises(sizing.SizingError, match="passes its share .* the largest term is M4 white"):
+            sizing.size_ramp(inputs, corners, TABLES)
+
+
+def test_noise_terms_by_hand_at_tt(record):
+    # Ramp noise term by term (runs/ramp-noise-terms.md), hand values at tt at commit e92e749: filter 0.1046,
+    # M4 0.1806, reference 0.0913 and reset kT/C 0.0537 mV. The sizing's bias and C differ a little from that netlist's.
+    terms = record["corners"]["tt"]["noise_mv"]
+    assert terms["filter kT/C"] == pytest.approx(0.1046, rel=0.05)
+    assert terms["M4 white"] == pytest.approx(0.1806, rel=0.05)
+    assert terms["reference white"] == pytest.approx(0.0913, rel=0.05)
+    assert terms["reset kT/C"] == pytest.approx(math.sqrt(sizing.BOLTZMANN * 300.15 / (3.5e-6 / 2.4e6)) * 1e3, rel=1e-9)
 
 
 def test_every_sizing_input_is_read(tmp_path, inputs, corners, monkeypatch):
@@ -357,9 +429,8 @@ def test_every_sizing_input_is_read(tmp_path, inputs, corners, monkeypatch):
         return {found for key, value in table.items()
                 for found in (keys(value, f"{name}{key}.") if isinstance(value, dict) else [name + key])}
 
-    monkeypatch.setattr(sizing, "density_at", lambda *arguments: 1e-7)
     recording = Recording(inputs)
-    sizing.size_comparator(recording, sizing.size_ramp(recording, corners, tmp_path))
+    sizing.size_comparator(recording, sizing.size_ramp(recording, corners, TABLES), TABLES, corners)
     benches.render(recording)
     assert keys(inputs) - read == set()
 

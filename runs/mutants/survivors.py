@@ -47,12 +47,17 @@ DRAWS = {
 
 
 def copy_tree(folder):
-    """The committed files of the working tree, without build/."""
+    """The committed files of the working tree, and a link to its lookup tables, which the sizing tests read."""
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     for name in files:
         target = folder / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
+    tables = ROOT / "build" / "lut"
+    if not tables.is_dir():
+        raise SystemExit(f"error: {tables} is missing; run make lut")
+    (folder / "build").mkdir(exist_ok=True)
+    (folder / "build" / "lut").symlink_to(tables)
 
 
 def run_tests(folder):

@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from fracdelay_sizer import benches, kit, ngspice, noise, paper, sizing
+from fracdelay_sizer.noise_terms import (degenerated, filter_pole, filter_term, ktc_term, reference_term, source_power,
+                                         white_term)
 
 ROOT = Path(__file__).resolve().parents[2]
 BOLTZMANN = 1.380649e-23
@@ -109,43 +111,6 @@ print c_decoupling
 
 class TermsError(RuntimeError):
     pass
-
-
-# hand formulas
-
-def degenerated(gm, gmb, resistance):
-    """Transconductance of a device with a source resistor and its body on the far end of it."""
-    return gm / (1 + (gm + gmb) * resistance)
-
-
-def source_power(sid, gm, gmb, resistance, kelvin):
-    """Drain noise current (A^2/Hz) of a device with its channel noise sid and its source resistor's thermal noise."""
-    loop = (gm + gmb) * resistance
-    return (sid + 4 * BOLTZMANN * kelvin / resistance * loop ** 2) / (1 + loop) ** 2
-
-
-def white_term(power, duration, capacitance):
-    """Ramp noise (V) of a white current noise integrated for a duration, sqrt(S T / 2) / C."""
-    return math.sqrt(power * duration / 2) / capacitance
-
-
-def filter_term(level, gm_over_current, kelvin, capacitance, r_filter, r_reference):
-    """Ramp noise (V) at a level from the filter resistor's kT/C on M4's gate, with the reference's resistance in the
-    loop."""
-    return level * gm_over_current * math.sqrt(BOLTZMANN * kelvin / capacitance * r_filter / (r_filter + r_reference))
-
-
-def filter_pole(r_filter, r_reference, capacitance):
-    return 1 / (2 * math.pi * (r_filter + r_reference) * capacitance)
-
-
-def reference_term(power, mirror, duration, capacitance, pole):
-    """Ramp noise (V) of the reference's white noise, mirrored with a ratio through a one-pole filter far below 1/T."""
-    return mirror * math.sqrt(power * math.pi / 2 * pole) * duration / capacitance
-
-
-def ktc_term(kelvin, capacitance):
-    return math.sqrt(BOLTZMANN * kelvin / capacitance)
 
 
 def kit_resistance(length_um, width_um, res="typ", temperature_c=27.0):

@@ -7,7 +7,7 @@ fracdelay-sizer designs the analog front end of a 9-bit pulse-position-modulatio
 On a fresh machine, from the repository's root:
 
     make setup signoff    # builds the netlists and the layout from source and signs off the converter
-    make setup test       # runs the tests
+    make setup test       # sweeps the lookup tables, which the sizing tests read, and runs the tests
 
 `make setup` makes a virtual environment in .venv and installs the package with its Python dependencies.
 
@@ -16,7 +16,7 @@ On a fresh machine, from the repository's root:
 | Dependency | Used for |
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction and the specification's rows over corners |
-| ngspice 45 with the kit's OSDI models | the benches and the sizing probes |
+| ngspice 45 with the kit's OSDI models | the lookup tables, the benches and the prediction check |
 | Magic and Netgen | LVS and extraction, called by `signoff` |
 | KLayout and its Python module `klayout` | the kit's PCells, the GDS writer and the kit's DRC |
 | IHP SG13G2 under `$PDK_ROOT` (ihp-sg13g2) | device models, PCells and rules |
@@ -34,9 +34,10 @@ Each step reads the files of the step before it and writes its own under build/.
 | Step | Command | Writes |
 |---|---|---|
 | Lookup tables | `make lut` (`JOBS=N` sweeps N at once, by default one per core) | build/lut/{device}_{process}_{temp}.npz, 30 tables |
-| Sizing | `make size` | build/sizing/vtc_ramp.json and vtc_comparator.json, every device with the reasoning behind it, and vtc.json, the converter made of the two |
+| Sizing | `make size` | build/sizing/vtc_ramp.json and vtc_comparator.json, every device with the reasoning behind it and its predicted operating point at every corner, vtc.json, the converter made of the two, and dll_stage.json, one stage of the loop's delay line with its delay against Vc |
 | Netlists | `make netlists` | build/cells/vtc_ramp.spice, vtc_comparator.spice and vtc.spice, the bench parameters build/cells/vtc_params.spice and the sizing tables build/doc/vtc-ramp-sizing.md and vtc-comparator-sizing.md |
 | Layout | `make layout` | build/gds/vtc_ramp.gds; the comparator and the converter are not laid out yet, so benches that use them run on their schematics |
+| Prediction check | `make check-predictions` | nothing; prints the stage delay, ramp slope, headroom and comparator gm that the tool predicts against ngspice at tt, and fails past 15 % |
 | Sign-off | `make signoff` | build/signoff/vtc/report.json |
 
 The netlists under cells/ and the sizing tables in doc/ are copied from build/ by `make bless`, a developer target that CI never runs, so that a rebuild from a clean checkout can be compared with them. `make size` sweeps the tables first, and keeps those that are current. The views and the datasheet are not built yet and stand on the pending list.

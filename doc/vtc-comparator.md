@@ -4,7 +4,7 @@ vtc_comparator raises STOP when the ramp passes vin. It keeps the paper's subthr
 
 | Device | Size (W/L um, fingers) | Role |
 |---|---|---|
-| mb, rb | 3.11/4, 1; 140 kOhm | one finger of the ramp's reference M5 over the same degeneration, so it carries ibias / 2 |
+| mb, rb | 3.43/4, 1; 140 kOhm | one finger of the ramp's reference M5 over the same degeneration, so it carries ibias / 2 |
 | mnb, mnp | 2/2, 1 | the nMOS diode vbn and its copy into the pMOS diode |
 | mpd | 16/2, 4 | the pMOS diode vbp, deep in weak inversion |
 | mt | 32/2, 8 | the tail |
@@ -16,9 +16,11 @@ vtc_comparator raises STOP when the ramp passes vin. It keeps the paper's subthr
 | mcs, mcl | 1.6/1; 4/2, 2 | the common-source stage at the mirror's current density, and its sink from vbn |
 | mip, min | 1/0.13; 0.5/0.13 | the output inverter |
 
-The sizes are design choices for now, in the table [comparator] of sizing/vtc.toml. `make size` turns them into currents and resistor lengths (doc/vtc-comparator-sizing.md), and `make netlists` writes vtc_comparator and the converter vtc, which is vtc_ramp and vtc_comparator with the ports of the architecture.
+The sizes are design choices, in the table [comparator] of sizing/vtc.toml. `make size` turns them into currents and resistor lengths (doc/vtc-comparator-sizing.md), and `make netlists` writes vtc_comparator and the converter vtc, which is vtc_ramp and vtc_comparator with the ports of the architecture. mb follows the ramp's reference finger, now 3.43 um wide.
 
 The sizing counts its currents from the 0.5 uA of mb, but the copy mnb to mnp runs nearly 40 % high at tt, because mnp's drain sits 0.6 V above mnb's. Everything biased from vbp follows it. At tt with the ramp input and vin at mid-span (`runs/comparator-trip/trip.py --currents` at commit 04abe8d) the tail carries 1.42 uA, each side of the pair 0.71 uA, the common-gate devices 2.23 uA and the common-source stage 1.52 uA, against 1.0, 0.5, 1.25 and 1.0 uA in the sizing. The fold nodes then sit at about 25 mV (2.94 uA through 8.6 kOhm) instead of 15 mV. The figures below are those of the circuit as it is.
+
+The sizing now predicts that gain from the lookup tables. mnp is read at mnb's gate voltage with its drain at vdd less mpd's gate-source voltage, and mt at mpd's gate voltage with the drain-source voltage that the pair leaves it. At tt this gives a mirror gain of 1.39 and a tail of 1.40 uA at mid-span, and the pair's gm at half that tail, 18.76 uS, lies within 1.3 % of the operating-point gm of mr at balance in ngspice (`make check-predictions`). From the same operating points the tool checks the input window at both ends at every corner (Design review of the plan, R3), and stops with an error that names the corner and the end where the pair or the tail would leave saturation. The pair keeps A + V_SG - V_F - 2 I / gm, least 68 mV at ff_hot, and the tail keeps VDD - B - V_SG - 2 I / gm, least 32 mV at ss_cold (`make size`, doc/vtc-comparator-sizing.md). These use 2 I / gm as the saturation voltage, which lies below PSP's vdss in weak inversion, so the margins that the delay bench reads (Results) are smaller. The pair's gm is not yet derived from a delay target, and the other sizes stay design choices.
 
 ## Operation
 

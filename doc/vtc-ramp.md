@@ -1,6 +1,6 @@
 # Ramp generator, vtc_ramp
 
-The ramp generator charges a MIM capacitor from a cascoded pMOS current source while START is high and holds it at ground while START is low. It follows the PPM ADC paper, Section III-A, with four changes that are explained below: the paper's series switch is left out, the current mirror has source resistors and a resistor filter that hold the ramp's noise within its share of the budget, the cascode's gate has a bias branch of its own, and near the top of the ramp the source's current is steered to ground. The sizes are computed by `make size` from the paper's equations, one probe sweep of the kit's pMOS at tt and the design choices of sizing/vtc.toml, and the gm/ID tables will replace that probe.
+The ramp generator charges a MIM capacitor from a cascoded pMOS current source while START is high and holds it at ground while START is low. It follows the PPM ADC paper, Section III-A, with four changes that are explained below: the paper's series switch is left out, the current mirror has source resistors and a resistor filter that hold the ramp's noise within its share of the budget, the cascode's gate has a bias branch of its own, and near the top of the ramp the source's current is steered to ground. The sizes are computed by `make size` from the paper's equations, the gm/ID lookup tables and the design choices of sizing/vtc.toml (Sizing, below).
 
 ## Circuit
 
@@ -27,6 +27,7 @@ The ramp generator charges a MIM capacitor from a cascoded pMOS current source w
 | mip, min | start to start_b | inverter for the reset switch and mdr |
 
 m5 mirrors ibias into m4 with a ratio of 3.5, so the ramp current is 3.5 uA. Each unit finger of m4, m5 and mcp sits on its share of a source resistor that drops V_R = 70 mV at the unit's 0.5 uA, so the three keep the same current density and the mirror ratio holds. m6 cascodes m5 so that m5 works near the drain-source voltage of m4. M4's gate is fed from the ibias node through rf onto c2, which lets the reference's noise reach M4 only below about 80 kHz (Ramp noise term by term, runs/ramp-noise-terms.md, Hand values at B).
+
 
 ## Noise
 
@@ -68,9 +69,41 @@ The paper steers the current with a series switch M1 between the cascode and the
 
 `make size` writes every step with its equation and reason into build/sizing/vtc_ramp.json. The sizing table (Sizing of vtc_ramp, doc/vtc-ramp-sizing.md) is written from that file by `make netlists` together with the netlist, and `make bless` copies both into place. Sign-off holds the committed table equal to a rebuild, as it does the netlist.
 
-The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 38 fF for the comparator and 49 fF for the devices and wiring. The 49 fF was chosen so that the extracted slope lands on 2.4 V/us at tt, and the 38 fF is what vtc_comparator adds before its crossing, from the A-to-B time of the delay bench on the schematic at tt (247.71 ns against 244.66 ns with 20 fF in the ramp bench, at commit 782a773). The headroom check takes V_R and 2I/gm of m3 and m4 at gm/ID of 25 and 14 (293 mV against the 446 mV between B and the lowest supply). The resistors are sized from V_R, the unit current and the filter pole with the kit's body model (R = 1360 ohm/sq times l / (w - 0.08 um) plus 80 ohm um / w at each end), and a resistor longer than 12 um is drawn as equal straight pieces in series.
+The ramp capacitance follows from the kT/C share of the noise budget (1.374 pF at 85 C), the mirror ratio from the slope in half steps (3.5), and the MIM from the whole ramp-node capacitance of 1.458 pF less 38 fF for the comparator and 49 fF for the devices and wiring. The 49 fF was chosen so that the extracted slope lands on 2.4 V/us at tt, and the 38 fF is what vtc_comparator adds before its crossing, from the A-to-B time of the delay bench on the schematic at tt (247.71 ns against 244.66 ns with 20 fF in the ramp bench, at commit 782a773). The resistors are sized from V_R, the unit current and the filter pole with the kit's body model (R = 1360 ohm/sq times l / (w - 0.08 um) plus 80 ohm um / w at each end), and a resistor longer than 12 um is drawn as equal straight pieces in series.
 
-The cascode bias branch ([cascode_bias] in sizing/vtc.toml), the end-of-ramp devices ([end_of_ramp]), m6's width fraction, V_R and c2 are design choices. They were set by the simulations of Noise repair of the ramp generator and of the saturation table below, and the table-based sizing will take them over. The reset switch (2/0.13 um) and the inverter are design choices too.
+The cascode bias branch ([cascode_bias] in sizing/vtc.toml), the end-of-ramp devices ([end_of_ramp]), m6's width fraction, V_R and c2 are design choices. They were set by the simulations of Noise repair of the ramp generator and of the saturation table below. No equation sizes them, and the tool checks the saturation margins that they leave at every corner. The reset switch (2/0.13 um) and the inverter are design choices too.
+
+`make size` reads every device off the lookup tables at the width of the finger that is drawn (gm/ID lookup tables, doc/lut.md). M4 and M5 are sized at gm/ID 14 and L = 4 um, M3 and m6 at gm/ID 25 and L = 0.5 um, each unit finger carrying half of ibias. The current density at a gm/ID depends on the finger's own width, so the width W = (ibias / 2) / (I_D / W) is found in a few rounds. M4 and M5 are read at VSB = V_R. M3 is read at VSB = V_R + V_SD4, and V_SD4 = V_shift + V_SG,mcd - V_SG3 comes from the bias branch, so M3's finger and M4's drain-source voltage are settled together. The fingers came out 3.43 um for M4 and M5 and 3.65 um for M3, against 3.11 and 3.61 um from the earlier probe sweep of a 1 um device, which carries about 8 % more current per um than a 3 um finger.
+
+The tool then predicts the operating point of M4, M5, M3, m6 and mcd at every corner from that corner's tables, each device at its own current, and stops with an error that names the corner and the device when one of them leaves saturation:
+
+- M4 keeps V_SD4 - 2 I / gm4, with V_SD4 from the bias branch as above;
+- m6 keeps V_SD6 - 2 I / gm6, with V_SD6 = V_SG5 - (V_shift + V_SG,mcd - V_SG6), which is smallest at fast, hot corners (Design review of the plan, R20);
+- M3 at B keeps VDD - V_R - V_SD4 - B - 2 I / gm3.
+
+The headroom of the paper's inequality, VDD - B - V_R - 2 I / gm3 - 2 I / gm4, is taken at every corner from the same operating points, and its least value must be at least 50 mV. The ramp's noise at B is predicted term by term at every corner with the hand formulas of Ramp noise term by term (runs/ramp-noise-terms.md): the filter's kT/C through M4's degenerated Gm/I, M4's white noise with r4, the reference's white noise through the filter's pole, and the reset kT/C. The sizing stops with an error that names the largest term and the corner when the first three pass the ramp's share of 0.35 mV, or when the reset kT/C passes its 0.06 mV. The prediction leaves the flicker parts out, so the noise bench reads more.
+
+| Prediction (make size at commit 4503b4d's tables) | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| M4 over its saturation voltage (mV) | 26.4 | 30.9 | 18.4 | 23.9 | 27.3 |
+| m6 over its saturation voltage (mV) | 212.1 | 295.7 | 112.9 | 131.9 | 275.6 |
+| M3 over its saturation voltage at B (mV) | 186.9 | 147.1 | 226.0 | 99.4 | 150.9 |
+| Noise at B, filter, M4 and reference (mV) | 0.106, 0.180, 0.091 | 0.104, 0.169, 0.087 | 0.109, 0.193, 0.097 | 0.109, 0.192, 0.097 | 0.104, 0.169, 0.087 |
+
+The margins take 2 I / gm as the saturation voltage. For m6 and M3 in weak inversion that lies well below PSP's vdss, so their margins are much larger than the simulated ones in Results (m6 20.5 mV at ff_hot), and the check catches only a gross error there. M4, in moderate inversion, is closer. The white terms at tt lie within 2 % of the hand values of the noise terms study, and the sum at the worst corner, 0.241 mV at ff_hot, sits under the 0.32 mV that the noise bench reads with flicker noise. The least headroom is 123 mV at sf_hot. `make check-predictions` compares the headroom and the slope with ngspice at tt (Prediction check, below).
+
+## Prediction check
+
+`make check-predictions` compares four of the tool's predictions with ngspice on the sized netlists at tt and fails when any differs by more than 15 % (fracdelay-sizer architecture, Sizing equations). The ramp's slope is read between A and B in cycle 3 of the ramp bench's transient, and the headroom as 2 ids/gm of M3 plus M4 at the instant the ramp passes mid-span in that cycle (Design review of the plan, R2). The comparator's gm is mr's operating-point gm where the pair's two currents are equal, in a DC sweep of the ramp input around vin at mid-span with the bias from vtc_ramp. The stage delay is one stage of the loop's delay line between two like it, at the Vc that the tables lock at 488.28 ps (Delay stage of the DLL, runs/dll-stage.md).
+
+| Prediction | Tool | ngspice | Error |
+|---|---|---|---|
+| Stage delay (ps) | 488.28 | 480.61 | +1.60 % |
+| Ramp slope (V/us) | 2.4 | 2.4523 | -2.13 % |
+| Headroom, 2 I / gm3 + 2 I / gm4 (mV) | 222.91 | 222.47 | +0.20 % |
+| Comparator gm (uS) | 18.76 | 19.00 | -1.27 % |
+
+The check also prints the ramp's compliance voltage (0.842 V) and the tool's white-noise prediction at B (0.228 mV) beside them, without judging either. The slope is read on the schematic, which has no wiring on the ramp node, so it runs 2 % fast against the 2.400 V/us of the extracted ramp bench. The figures are from `make check-predictions` at the commit that lands this. A planted fault, tests/faults/vdsat_i_over_gm.patch, takes the saturation voltage as I / gm in the sizing, and the check then fails on the headroom at -49.9 %. Sign-off runs it as a [[fault]] of signoff/vtc.toml.
 
 ## Layout
 
@@ -90,7 +123,7 @@ The sizing inputs name the nets that the layout keeps apart (the table apart of 
 | sf_hot | 0.038 | 0.034 | 0.281 | 0.273 | 0.096 | 0.034 | 2.399 | 250.1 | 0.823 |
 | fs_cold | 0.032 | 0.032 | 0.237 | 0.230 | 0.149 | 0.037 | 2.400 | 250.0 | 0.848 |
 
-Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
+The table is for the sizes before the tables read the fingers at their own width. With M4 and M5 at 3.43 um fingers and M3 at 3.65 um, `signoff run signoff/vtc.toml` on the tree of the commit that lands this, with the layout redrawn by `make layout`, gave after extraction an INL of 0.028 to 0.039 % (ff_hot worst), a noise at B of at most 0.320 mV and a drift of at most 0.146 mV, all rows met, and the same cell area. Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
 
 The saturation margins come from Saturation margins of the ramp's source (runs/ramp-saturation.md), on the schematic at commit e92e749, over cycle 2 after a settled reset. ff_hot_1v14 is ff, 85 C and 1.14 V with bcs passives.
 
