@@ -43,9 +43,11 @@ datasheet:
 	@echo "the datasheet is not built yet (pending row views:vtc_datasheet)" >&2; exit 1
 
 # Developer target, never run in CI: copies the rebuilt netlists over the committed ones.
-# The tool's stage delay, ramp slope, headroom and comparator gm against ngspice at tt, within 15 %
+# The tool's stage delay, ramp slope, headroom and comparator gm against ngspice at tt, within 15 %. The noise
+# bench's figure from the last sign-off, where there is one, is printed beside the predicted ramp noise.
+NOISE_RUN = $(BUILD)/signoff/vtc/spec/noise/tt
 check-predictions: netlists
-	$(PYTHON) -m fracdelay_sizer.predictions --build $(BUILD)
+	$(PYTHON) -m fracdelay_sizer.predictions --build $(BUILD) $(if $(wildcard $(NOISE_RUN)),--noise $(NOISE_RUN))
 
 bless: netlists
 	$(SIZER) bless

@@ -179,6 +179,9 @@ Review at the first landing, R13 to R17
        runs/ramp-saturation/saturation.py`` at commit 951697e), and +31.5 to +44.5 mV
        after the noise repair, with the crossing ff, 85 C and 1.14 V (Saturation margins
        of the ramp's source (runs/ramp-saturation.md) at commit e92e749).
+
+       The sizing predicts M4's margin over 2 I / gm at every corner from the tables,
+       18.4 to 30.9 mV, and stops where it is negative (tests/test_sizing.py).
    * - R14, the ramp's trunk runs beside START
      - The ramp's Metal4 trunk lies next to START for 48.7 um and next to START_B for
        31.1 um, so 18.8 fF of its 36 fF of wiring goes to those two nets.
@@ -259,6 +262,11 @@ Review at the second landing, R18 to R25
        within 20 % at tt (Ramp noise term by term (runs/ramp-noise-terms.md) at commit
        e92e749, tests/test_noise_terms.py), and every attempt of the repair with its
        figures (Noise repair of the ramp generator (runs/ramp-noise.md)).
+
+       The sizing predicts the same terms at every corner from the tables and stops
+       with an error that names the largest term when their sum passes 0.35 mV (0.241 mV
+       at ff_hot, white parts only), with a case either side of the share in
+       tests/test_sizing.py.
    * - R19, the end-of-ramp detector loads the ramp before B
      - mdet draws 8.1 nA from the ramp at B at sf_hot, and the INL there tracks it. The
        dump level follows the supply, so at ff, 85 C and 1.14 V the INL is 0.0498 %, at
