@@ -96,10 +96,11 @@ Design review of the plan, R1 to R12
      - high
      - INL on cycle 3, and cycles 2 to 4 compared with a settled cycle 1.
      - INL on cycle 3 in benches/vtc/ramp.sp and measure.ramp, whose tests in
-       tests/test_measure.py read the third cycle of a test ramp. The reset bench
-       (benches/vtc/reset.sp) compares cycles 2 to 4 with a settled cycle 1 for the ramp
-       alone, in our row ramp_drift. The row reset_settling waits for the comparator,
-       because its figure needs STOP.
+       tests/test_measure.py read the third cycle of a test ramp. The drift bench
+       (benches/vtc/drift.sp) compares cycles 2 to 4 with a settled cycle 1 for the ramp
+       alone after extraction, in our row ramp_drift, and the reset bench
+       (benches/vtc/reset.sp) does the same for the converter on its schematic, in the
+       row reset_settling, 0.004 to 0.018 mV at the five corners.
    * - R8, the reference device's noise set a floor
      - The mirror ratio grows with C, so the reference's noise does not fall with C. With
        the paper's decoupling the bias pole sits near 0.5 MHz, inside the ramp's noise
@@ -408,5 +409,11 @@ rule is written into the part's pending row until the part exists.
        draws nothing and the check that STOP is low at START proves nothing.
      - high, the STOP check proves nothing
      - The reset bench holds vin at A and fails unless STOP rises in every cycle.
-     - Not built yet. The pending rows vtc:spec:supply_current and
-       vtc:spec:reset_settling carry the rule.
+     - benches/vtc/reset.sp runs the converter vtc with vin at A, and its post-processing
+       prints both figures as 999 unless STOP is low at every START and rises in every
+       cycle while START is high (fracdelay_sizer/measure.py, tests/test_reset.py, with a
+       STOP missing in the first and the last cycle and either side of START's edges).
+       On the schematic at the five corners STOP rises in every cycle, the supply is 14.8
+       to 17.8 uA and the settling 0.004 to 0.018 mV (``signoff sim signoff/vtc.toml
+       reset --schematic`` at the commit that lands this). The rows wait for the
+       converter's layout.

@@ -15,6 +15,8 @@ SAMPLE_S = 0.5e-9
 SLOPE_WINDOW_S = 5e-9
 COMPLIANCE_DROP = 0.05
 BEFORE_START_S = 1e-9
+# Figure of a reset bench whose STOP misbehaves, well over every limit
+STOP_FAILED = 999.0
 INSTANTS = ("START - 1 ns", "A", "mid-span", "B")
 
 
@@ -140,17 +142,72 @@ def ramp(folder, inputs):
     return ramp_figures(time, voltage, start, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
 
 
-def reset(folder, inputs):
-    time, (voltage,) = read_waveform(Path(folder) / "reset.raw", ["v(ramp)"])
+def stop_fault(time, stop, starts, ramp_time, vdd):
+    """What is wrong with STOP, or None when it is low at every START and rises through VDD/2 in every cycle while
+    START is high."""
+    half = vdd / 2
+    for number, start in enumerate(starts, 1):
+        if np.interp(start, time, stop) >= half:
+            return f"STOP is high at START of cycle {number}"
+        try:
+            rise = rising_crossing(time, stop, half, start)
+        except MeasureError:
+            rise = np.inf
+        if rise > start + ramp_time:
+            return f"STOP does not rise in cycle {number} while START is high"
+    return None
+
+
+def mean_supply(time, current, start, end):
+    """Mean current out of the supply from start to end, in A. ngspice counts a source's current into its plus
+    node, so a supply that delivers current reads negative."""
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"the waveform from {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns does not cover "
+                           f"{start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    inside = (time > start) & (time < end)
+    instants = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(instants, time, current)
+    return -float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(instants))) / (end - start)
+
+
+def drift(folder, inputs):
+    """The ramp alone, in the drift bench."""
+    time, (voltage,) = read_waveform(Path(folder) / "drift.raw", ["v(ramp)"])
     numbers = paper.from_inputs(inputs["converter"])
     cycles = benches.timing(inputs)["reset_cycles"]
     starts = [benches.reset_start(inputs, cycle) for cycle in range(1, cycles + 1)]
     return drift_figures(time, voltage, starts, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
 
 
+def reset(folder, inputs):
+    """The converter in the reset bench: the drift of its ramp against cycle 1 and the mean supply current over
+    cycle 3, both printed as STOP_FAILED unless STOP is low at every START and rises in every cycle."""
+    time, (voltage, start_wave, stop, current) = read_waveform(Path(folder) / "reset.raw",
+                                                               ["v(ramp)", "v(start)", "v(stop)", "i(vdd)"])
+    numbers = paper.from_inputs(inputs["converter"])
+    cycles = benches.timing(inputs)["reset_cycles"]
+    if cycles < 4:
+        raise MeasureError(f"the supply current is read over cycle 3 up to cycle 4's START, and the bench runs {cycles} cycles")
+    starts = [benches.reset_start(inputs, cycle) for cycle in range(1, cycles + 1)]
+    result = drift_figures(time, voltage, starts, numbers.start_v, numbers.end_v, numbers.ramp_time_s)
+    supply = mean_supply(time, current, starts[2], starts[3])
+    fault = stop_fault(time, stop, starts, numbers.ramp_time_s, float(np.max(start_wave)))
+    if fault:
+        return {"settle_mv": STOP_FAILED, "supply_ua": STOP_FAILED, "stop_fault": fault}
+    return {"settle_mv": result.drift_mv, "supply_ua": supply * 1e6, "stop_fault": None}
+
+
+def reset_figures(folder, inputs):
+    figures = reset(folder, inputs)
+    if figures["stop_fault"]:
+        print(f"note: {figures['stop_fault']}", file=sys.stderr)
+    return {"settle_mv": figures["settle_mv"], "supply_ua": figures["supply_ua"]}
+
+
 FIGURES = {
     "ramp": lambda folder, inputs: vars(ramp(folder, inputs)),
-    "reset": lambda folder, inputs: {"ramp_drift_mv": reset(folder, inputs).drift_mv},
+    "drift": lambda folder, inputs: {"ramp_drift_mv": drift(folder, inputs).drift_mv},
+    "reset": reset_figures,
 }
 
 

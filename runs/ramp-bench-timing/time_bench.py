@@ -11,7 +11,7 @@ from pathlib import Path
 from fracdelay_sizer import kit
 
 RUN = Path("build/signoff/vtc")
-BENCHES = ("ramp", "reset", "noise", "delay")
+BENCHES = ("ramp", "drift", "reset", "noise", "delay")
 
 
 def post(bench, folder, temperature):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def deck(cell, corner, params, options):
-    body = (ROOT / "benches" / "vtc" / "reset.sp").read_text().splitlines()
+    body = (ROOT / "benches" / "vtc" / "drift.sp").read_text().splitlines()
     return "\n".join([body[0], *kit.model_lines(corner), f".temp {corner.temp}", f".param vdd={corner.vdd}",
                       f".options {options}", f".include {params}", f".include {cell}", *body[1:], ""])
 
@@ -39,9 +39,9 @@ def main(argv=None):
     folder = Path(arguments.workdir)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "params.spice").write_text(benches.render(long))
-    ngspice.run(deck(cell, corner, (folder / "params.spice").resolve(), arguments.options), folder, "reset")
+    ngspice.run(deck(cell, corner, (folder / "params.spice").resolve(), arguments.options), folder, "drift")
 
-    time, (voltage,) = measure.read_waveform(folder / "reset.raw", ["v(ramp)"])
+    time, (voltage,) = measure.read_waveform(folder / "drift.raw", ["v(ramp)"])
     numbers = paper.from_inputs(inputs["converter"])
     starts = [benches.reset_start(long, cycle) for cycle in range(1, arguments.cycles + 1)]
     result = measure.drift_figures(time, voltage, starts, numbers.start_v, numbers.end_v, numbers.ramp_time_s)

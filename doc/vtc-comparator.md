@@ -61,6 +61,8 @@ The window margins are the pair's drain-source voltage over its saturation volta
 | sf_hot | 41 | 225 | 9.84 |
 | fs_cold | 291 | 48 | 9.20 |
 
+The converter as a whole draws 14.8 to 17.8 uA from the supply over cycle 3 of the reset bench, with vin at A so that the common-source stage conducts for most of every cycle, against the 25 uA of the supply_current row (ff_hot highest, `signoff sim signoff/vtc.toml reset --schematic` at the commit that lands this). In the same bench the converter's ramp at START, A, mid-span and B stays within 0.004 to 0.018 mV of cycle 1 over cycles 2 to 4, and STOP rises in every cycle and is low at every START. Both figures are on the schematic, and their rows wait for the converter's layout.
+
 The window is narrow at both ends. Between ss_cold and ff_hot the pair's source-gate voltage falls by more than the fold nodes and the two margins can share within the 446 mV between B and the 1.14 V supply, which is why fr and fv sit so low. The 1 um pairs of the candidate study kept 38 to 59 mV at the bottom with the fold nodes at 60 to 80 mV, but brought back the capacitance that follows the input.
 
 The static trip point, from a DC sweep of the ramp input with vin held and the bias from vtc_ramp in reset (`runs/comparator-trip/trip.py` at commit 8a98f47), lies above vin at every corner, so STOP always fires after the crossing.

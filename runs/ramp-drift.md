@@ -1,6 +1,6 @@
 # Ramp drift over many cycles
 
-The reset bench compares four cycles with a first cycle that follows a settled 5 us reset. In the first cut the bias filter held what a cycle left on vbf with a time constant of about 8 us at tt and 58 us at ss_cold (Design review of the plan, R13), so four cycles can't show where the ramp settles. These runs take the same deck, benches/vtc/reset.sp, for 300 cycles at tt and ss_cold on the schematic, before and after the repair of vtc_ramp, and print the difference from cycle 1 of v(ramp) at START minus 1 ns and at the instants at which cycle 1 crosses A, mid-span and B. The figure is the one of the ramp_drift row, taken over every cycle.
+The reset bench compares four cycles with a first cycle that follows a settled 5 us reset. In the first cut the bias filter held what a cycle left on vbf with a time constant of about 8 us at tt and 58 us at ss_cold (Design review of the plan, R13), so four cycles can't show where the ramp settles. These runs take the same deck (benches/vtc/reset.sp when they were made, now benches/vtc/drift.sp, the ramp alone) for 300 cycles at tt and ss_cold on the schematic, before and after the repair of vtc_ramp, and print the difference from cycle 1 of v(ramp) at START minus 1 ns and at the instants at which cycle 1 crosses A, mid-span and B. The figure is the one of the ramp_drift row, taken over every cycle.
 
 Each run was made with
 
