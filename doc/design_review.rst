@@ -353,7 +353,10 @@ Review at the second landing, R18 to R25
        their failures, are in Comparator candidates (runs/comparator-topology.md). In 20
        mismatch samples at tt the variation reaches 1313 ps, 9 of them over 488 ps, so
        vtc:spec:delay_variation_mismatch/schematic stays open (Comparator offset under
-       mismatch (runs/comparator-mismatch.md)), and the layout does not exist yet.
+       mismatch (runs/comparator-mismatch.md)), and the layout does not exist yet. With
+       the ramp re-sized from the tables it is 1318.8 ps (CI run of commit a3eb578), and
+       three sizings that lengthen the pair or enlarge the common-gate devices made it
+       worse (Attempts at delay_variation_mismatch (runs/delay-mismatch-attempts.md)).
    * - R25, a delay bench started from an operating point does not see the conversion
        rate
      - With vin held over three 1 us cycles, the delay in cycle 3 differs by up to 36 ns
@@ -415,5 +418,5 @@ rule is written into the part's pending row until the part exists.
        STOP missing in the first and the last cycle and either side of START's edges).
        On the schematic at the five corners STOP rises in every cycle, the supply is 14.8
        to 17.8 uA and the settling 0.004 to 0.018 mV (``signoff sim signoff/vtc.toml
-       reset --schematic`` at the commit that lands this). The rows wait for the
+       reset --schematic`` at commit f28374c). The rows wait for the
        converter's layout.

@@ -61,7 +61,7 @@ The window margins are the pair's drain-source voltage over its saturation volta
 | sf_hot | 41 | 225 | 9.84 |
 | fs_cold | 291 | 48 | 9.20 |
 
-The converter as a whole draws 14.8 to 17.8 uA from the supply over cycle 3 of the reset bench, with vin at A so that the common-source stage conducts for most of every cycle, against the 25 uA of the supply_current row (ff_hot highest, `signoff sim signoff/vtc.toml reset --schematic` at the commit that lands this). In the same bench the converter's ramp at START, A, mid-span and B stays within 0.004 to 0.018 mV of cycle 1 over cycles 2 to 4, and STOP rises in every cycle and is low at every START. Both figures are on the schematic, and their rows wait for the converter's layout.
+The converter as a whole draws 14.8 to 17.8 uA from the supply over cycle 3 of the reset bench, with vin at A so that the common-source stage conducts for most of every cycle, against the 25 uA of the supply_current row (ff_hot highest, `signoff sim signoff/vtc.toml reset --schematic` at commit f28374c). In the same bench the converter's ramp at START, A, mid-span and B stays within 0.004 to 0.018 mV of cycle 1 over cycles 2 to 4, and STOP rises in every cycle and is low at every START. Both figures are on the schematic, and their rows wait for the converter's layout.
 
 The window is narrow at both ends. Between ss_cold and ff_hot the pair's source-gate voltage falls by more than the fold nodes and the two margins can share within the 446 mV between B and the 1.14 V supply, which is why fr and fv sit so low. The 1 um pairs of the candidate study kept 38 to 59 mV at the bottom with the fold nodes at 60 to 80 mV, but brought back the capacitance that follows the input.
 
@@ -79,7 +79,7 @@ The comparator loads the ramp with about 38 fF before its crossing. The delay be
 
 ## Mismatch
 
-Mismatch is the weak point of this stage. With fr and fv at 15 to 25 mV the sinks are only 8.6 kOhm, less than the 12 kOhm (kT/q over 2.2 uA) that a common-gate device's source presents, so less than half of the pair's signal current reaches the mirror. The offsets of the common-gate devices, the mirror and the sinks therefore reach the input more than twice as large. In 20 fixed-seed samples at tt the delay spreads from 20.5 to 53.4 ns, and the variation reaches 1313 ps in sample 19 with 9 samples over 488 ps (`signoff sim signoff/vtc.toml delay --schematic --corner tt` at commit 8a98f47). The row delay_variation_mismatch stays open on the schematic.
+Mismatch is the weak point of this stage. With fr and fv at 15 to 25 mV the sinks are only 8.6 kOhm, less than the 12 kOhm (kT/q over 2.2 uA) that a common-gate device's source presents, so less than half of the pair's signal current reaches the mirror. The offsets of the common-gate devices, the mirror and the sinks therefore reach the input more than twice as large. In 20 fixed-seed samples at tt the delay spreads from 20.5 to 53.4 ns, and the variation reaches 1313 ps in sample 19 with 9 samples over 488 ps (`signoff sim signoff/vtc.toml delay --schematic --corner tt` at commit 8a98f47), and 1318.8 ps with the ramp re-sized from the tables (CI run of commit a3eb578). The row delay_variation_mismatch stays open on the schematic. Two longer pairs and larger common-gate devices each made the nominal and the mismatch variation worse (Attempts at delay_variation_mismatch, runs/delay-mismatch-attempts.md), because a larger pair loads the tail node, which has the least time to settle at A.
 
 A DC study of the trip point in 12 samples (Comparator offset under mismatch (runs/comparator-mismatch.md), at commit 04abe8d) separates two parts. The static offset at A has a spread of 21.5 mV, which shifts every input's delay alike. Its change from A to B has a spread of 1.07 mV and reaches 2.22 mV, 925 ps of delay, and that change adds to the variation directly. Larger common-gate devices or a larger mirror narrow the static spread (12.9 mV with 16/4 um common-gate devices) but leave the change within the study's resolution. A longer pair halves the change (0.53 mV at 154/0.2 um, 0.46 mV at 300/0.4 um), because the short pair's offset moves with its drain-source voltage, which grows by about 0.8 V from A to B. The 0.2 um pairs of the candidate study, though, lengthened the nominal delay at A by up to 0.6 ns, so neither change alone brings the row within reach.
 

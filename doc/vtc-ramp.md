@@ -103,7 +103,7 @@ The margins take 2 I / gm as the saturation voltage. For m6 and M3 in weak inver
 | Headroom, 2 I / gm3 + 2 I / gm4 (mV) | 222.91 | 222.47 | +0.20 % |
 | Comparator gm (uS) | 18.76 | 19.00 | -1.27 % |
 
-The check also prints the ramp's compliance voltage (0.842 V) and the tool's white-noise prediction at B (0.228 mV) beside them, without judging either. The slope is read on the schematic, which has no wiring on the ramp node, so it runs 2 % fast against the 2.400 V/us of the extracted ramp bench. The figures are from `make check-predictions` at the commit that lands this. A planted fault, tests/faults/vdsat_i_over_gm.patch, takes the saturation voltage as I / gm in the sizing, and the check then fails on the headroom at -49.9 %. Sign-off runs it as a [[fault]] of signoff/vtc.toml.
+The check also prints the ramp's compliance voltage (0.842 V) and the tool's white-noise prediction at B (0.228 mV) beside them, without judging either. The slope is read on the schematic, which has no wiring on the ramp node, so it runs 2 % fast against the 2.400 V/us of the extracted ramp bench. The figures are from `make check-predictions` at commit d35ce0d. A planted fault, tests/faults/vdsat_i_over_gm.patch, takes the saturation voltage as I / gm in the sizing, and the check then fails on the headroom at -49.9 %. Sign-off runs it as a [[fault]] of signoff/vtc.toml.
 
 ## Layout
 
@@ -123,7 +123,7 @@ The sizing inputs name the nets that the layout keeps apart (the table apart of 
 | sf_hot | 0.038 | 0.034 | 0.281 | 0.273 | 0.096 | 0.034 | 2.399 | 250.1 | 0.823 |
 | fs_cold | 0.032 | 0.032 | 0.237 | 0.230 | 0.149 | 0.037 | 2.400 | 250.0 | 0.848 |
 
-The table is for the sizes before the tables read the fingers at their own width. With M4 and M5 at 3.43 um fingers and M3 at 3.65 um, `signoff run signoff/vtc.toml` on the tree of the commit that lands this, with the layout redrawn by `make layout`, gave after extraction an INL of 0.028 to 0.039 % (ff_hot worst), a noise at B of at most 0.320 mV and a drift of at most 0.146 mV, all rows met, and the same cell area. Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
+The table is for the sizes before the tables read the fingers at their own width. With M4 and M5 at 3.43 um fingers and M3 at 3.65 um, `signoff run signoff/vtc.toml` on the tree of commit d35ce0d, with the layout redrawn by `make layout`, gave after extraction an INL of 0.028 to 0.039 % (ff_hot worst), a noise at B of at most 0.320 mV and a drift of at most 0.146 mV, all rows met, and the same cell area. Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
 
 The saturation margins come from Saturation margins of the ramp's source (runs/ramp-saturation.md), on the schematic at commit e92e749, over cycle 2 after a settled reset. ff_hot_1v14 is ff, 85 C and 1.14 V with bcs passives.
 

@@ -95,4 +95,4 @@ The figures of the stage, the delay table and the bench were printed by
 
     OMP_NUM_THREADS=2 .venv/bin/python -m fracdelay_sizer.stage --bench tt ss_cold ff_hot sf_hot fs_cold --record build/stage/dll_stage.json
 
-at the commit that lands this, on the tables in build/lut. It takes 46 s, nearly all of it the splines of the ten tables, and each bench takes under a second on one ngspice thread. The footer rows were printed by the same command with `--inputs` on a copy of sizing/dll.toml with footer_w_um and footer_l_um changed and `--work` on a folder of their own. The falling edge, the stage on an extracted netlist, mismatch and the whole line were not run.
+at commit d35ce0d, on the tables in build/lut. It takes 46 s, nearly all of it the splines of the ten tables, and each bench takes under a second on one ngspice thread. The footer rows were printed by the same command with `--inputs` on a copy of sizing/dll.toml with footer_w_um and footer_l_um changed and `--work` on a folder of their own. The falling edge, the stage on an extracted netlist, mismatch and the whole line were not run.
