@@ -143,7 +143,9 @@ Design review of the plan, R1 to R12
      - Run times measured and recorded, with a run pinned to two cores.
      - Run time of the converter's benches and of the sign-off run
        (runs/ramp-bench-timing.md). With the delay bench, `signoff run` took 225 s on 8
-       cores and 743 s pinned to two (at commits 7b5b515 and 229ab29).
+       cores and 743 s pinned to two (at commits 7b5b515 and 229ab29), and with the
+       converter's reset bench and the prediction check's fault 400 to 434 s on 8 cores
+       and 855 s on two (at commit baadbb4).
 
 Review at the first landing, R13 to R17
 ---------------------------------------

@@ -113,17 +113,19 @@ The sizing inputs name the nets that the layout keeps apart (the table apart of 
 
 ## Results
 
-`signoff run signoff/vtc.toml` at commit 0f90c7a gives, on the extracted netlist, the figures below, and `signoff sim signoff/vtc.toml BENCH --schematic` at the same commit the schematic's. Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extracted values.
+`signoff run signoff/vtc.toml` at commit baadbb4, with the fingers read from the tables at their own width (M4 and M5 3.43 um, M3 3.65 um), gives on the extracted netlist the figures below. Slope, A-to-B time and the dump level (the bench's compliance_v, where the slope has fallen 5 %) are the extra figures of the ramp bench, and the drift is the drift bench's, the ramp alone.
 
-| Corner | INL, extracted (%) | INL, schematic (%) | Noise at B, extracted (mV) | Noise at B, schematic (mV) | Drift, extracted (mV) | Drift, schematic (mV) | Slope (V/us) | A to B (ns) | Dump level (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.028 | 0.028 | 0.257 | 0.250 | 0.112 | 0.004 | 2.400 | 250.0 | 0.890 |
-| ss_cold | 0.032 | 0.030 | 0.211 | 0.203 | 0.147 | 0.010 | 2.194 | 273.5 | 0.833 |
-| ff_hot | 0.041 | 0.034 | 0.318 | 0.311 | 0.103 | 0.014 | 2.648 | 226.6 | 0.950 |
-| sf_hot | 0.038 | 0.034 | 0.281 | 0.273 | 0.096 | 0.034 | 2.399 | 250.1 | 0.823 |
-| fs_cold | 0.032 | 0.032 | 0.237 | 0.230 | 0.149 | 0.037 | 2.400 | 250.0 | 0.848 |
+| Corner | INL (%) | Noise at B (mV) | Drift (mV) | Slope (V/us) | A to B (ns) | Dump level (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.028 | 0.258 | 0.111 | 2.399 | 250.1 | 0.889 |
+| ss_cold | 0.032 | 0.211 | 0.141 | 2.196 | 273.3 | 0.833 |
+| ff_hot | 0.039 | 0.320 | 0.104 | 2.643 | 227.0 | 0.950 |
+| sf_hot | 0.038 | 0.282 | 0.095 | 2.399 | 250.1 | 0.823 |
+| fs_cold | 0.032 | 0.237 | 0.146 | 2.399 | 250.1 | 0.847 |
 
-The table is for the sizes before the tables read the fingers at their own width. With M4 and M5 at 3.43 um fingers and M3 at 3.65 um, `signoff run signoff/vtc.toml` on the tree of commit d35ce0d, with the layout redrawn by `make layout`, gave after extraction an INL of 0.028 to 0.039 % (ff_hot worst), a noise at B of at most 0.320 mV and a drift of at most 0.146 mV, all rows met, and the same cell area. Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
+The figures lie within 0.002 % of INL, 0.002 mV of noise and 0.006 mV of drift of those of the earlier sizes at commit 0f90c7a (3.11 um and 3.61 um fingers), whose schematic figures were 0.028 to 0.034 % of INL and 0.203 to 0.311 mV of noise at B. The schematic was not rerun at the new sizes.
+
+Our row ramp_noise (at most 0.35 mV) is met after extraction at the five corners, with 9 % to spare at ff_hot, where the first cut had 0.609 mV on the schematic (`signoff sim signoff/vtc.toml noise --schematic` at commit 178fd8b). ramp_inl (at most 0.1 %) and the stretch row (0.05 %) are met, and so is our row ramp_drift (at most 0.5 mV). At ff, 85 C and 1.14 V, the crossing of Design review of the plan, R19, the extracted INL is 0.046 %, the noise at B 0.318 mV and the drift 0.105 mV (`signoff sim signoff/vtc.toml BENCH --corner ff_hot --at vdd=1.14` at commit 0f90c7a), where the first cut had 0.0498 %. The drift after extraction is larger than on the schematic and than in the first cut (0.007 to 0.048 mV), because the detector's steps still reach the bias nodes through the wiring that the kept-apart rules leave. It stays under a third of the row.
 
 The saturation margins come from Saturation margins of the ramp's source (runs/ramp-saturation.md), on the schematic at commit e92e749, over cycle 2 after a settled reset. ff_hot_1v14 is ff, 85 C and 1.14 V with bcs passives.
 

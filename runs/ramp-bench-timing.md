@@ -94,3 +94,46 @@ The five corners of the delay bench take 200 s of ngspice on one core. Taking ev
 | `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 743.4 s (1436 s of CPU) | spec 741, drc 24, pex 10, lvs 2 |
 
 The 8-core run was made at commit 7b5b515 and the 2-core run as said above, each with nothing else running. Against the budgets of fracdelay-sizer architecture (section Budgets), `signoff run vtc` takes 3.7 of its 20 minutes on 8 cores, and on two cores the sign-off alone now takes 12.4 of the 60 minutes that CI may take.
+
+## With the converter's reset bench and the fault
+
+The reset bench now runs the converter vtc on its schematic (9 us, vin at A), the ramp alone moved to the drift bench on the extracted netlist, and the sign-off runs the planted fault of the prediction check. The table was printed by `PYTHONPATH=. .venv/bin/python runs/ramp-bench-timing/time_bench.py` on the decks of `signoff run signoff/vtc.toml` at commit baadbb4, one run after another on core 0, while a study ran up to two ngspice processes on other cores.
+
+| Bench | Corner | ngspice (s) | post-processing (s) |
+|---|---|---|---|
+| ramp | tt | 15.25 | 1.56 |
+| ramp | ss_cold | 19.18 | 1.39 |
+| ramp | ff_hot | 15.62 | 1.34 |
+| ramp | sf_hot | 16.14 | 1.48 |
+| ramp | fs_cold | 12.95 | 1.25 |
+| drift | tt | 38.38 | 1.53 |
+| drift | ss_cold | 41.06 | 1.11 |
+| drift | ff_hot | 34.97 | 0.98 |
+| drift | sf_hot | 35.74 | 0.91 |
+| drift | fs_cold | 32.56 | 1.08 |
+| reset | tt | 16.91 | 1.46 |
+| reset | ss_cold | 15.22 | 0.91 |
+| reset | ff_hot | 13.24 | 0.99 |
+| reset | sf_hot | 13.40 | 0.91 |
+| reset | fs_cold | 17.71 | 1.39 |
+| noise | tt | 6.28 | 1.56 |
+| noise | ss_cold | 6.47 | 1.61 |
+| noise | ff_hot | 7.56 | 1.06 |
+| noise | sf_hot | 4.98 | 1.08 |
+| noise | fs_cold | 7.36 | 1.78 |
+| delay | tt | 40.91 | 1.37 |
+| delay | ss_cold | 45.57 | 1.47 |
+| delay | ff_hot | 43.49 | 1.34 |
+| delay | sf_hot | 35.19 | 1.24 |
+| delay | fs_cold | 37.58 | 1.70 |
+| delay | tt_sample_1 | 30.51 | 1.20 |
+
+The 25 corner runs take 574 s of ngspice on one core, and the delay bench's 20 samples, each taken as long as the one timed, about 610 s more, so the benches simulate about 20 core-minutes. The converter's reset bench on its schematic (76 s for five corners) is faster than the ramp alone after extraction in the drift bench (183 s), whose netlist holds the wiring. The fault check copies the project and its build, sizes the patched copy (about 75 s, most of it building the splines of the tables) and runs the prediction check on both copies.
+
+| Run | Cores | Wall time | Checks (s) |
+|---|---|---|---|
+| `signoff run signoff/vtc.toml` | 8 | 433.8 s (1955 s of CPU) | spec 279, faults 154, drc 17, pex 4, lvs 2 |
+| `signoff run signoff/vtc.toml`, again | 8 | 399.6 s (1628 s of CPU) | spec 256, faults 143, drc 17, pex 3, lvs 1 |
+| `taskset -c 0,1 signoff run signoff/vtc.toml` | 2 | 854.5 s (1520 s of CPU) | spec 701, faults 152, drc 20, pex 9, lvs 2 |
+
+All three runs were made at commit baadbb4 while the same study ran beside them (on cores other than 0 and 1 only by chance of the scheduler), so they are on the slow side. `signoff run vtc` takes 6.7 to 7.2 of its 20 minutes on 8 cores (fracdelay-sizer architecture, section Budgets), and 14.2 minutes pinned to two cores, where the fault check runs after the benches rather than beside them. CI as a whole was not timed on two cores. There the tables take 8.7 minutes (Time to sweep the lookup tables, runs/lut-timing.md) and the sign-off 14.2, and the tests, which now read the tables, were not timed.
