@@ -400,6 +400,11 @@ rule is written into the part's pending row until the part exists.
        runs/comparator-noise-weighting/weighting.py --workdir
        build/runs/comparator-noise-weighting`` at commit 951697e, in Comparator noise
        weighting at a ramp crossing (runs/comparator-noise-weighting.md), Results).
+       On vtc_comparator the weighted part is 0.59 to 1.59 mV at the five corners on
+       the schematic, 1.35 to 1.42 times the .noise figure over the gain, which would
+       wrongly pass the row at ss_cold (Comparator noise weighted by the STOP shift
+       (runs/comparator-noise.md) at commit baadbb4, tests/test_comparator_noise.py).
+       The noise bench does not have it yet.
    * - Case 2, a second calibration burst can run Vc to its fastest end
      - The architecture leaves open what cal does to the 2-bit counter and the detector,
        so a burst that starts between launch slots can pass a reference edge with no

@@ -83,6 +83,6 @@ Mismatch is the weak point of this stage. With fr and fv at 15 to 25 mV the sink
 
 A DC study of the trip point in 12 samples (Comparator offset under mismatch (runs/comparator-mismatch.md), at commit 04abe8d) separates two parts. The static offset at A has a spread of 21.5 mV, which shifts every input's delay alike. Its change from A to B has a spread of 1.07 mV and reaches 2.22 mV, 925 ps of delay, and that change adds to the variation directly. Larger common-gate devices or a larger mirror narrow the static spread (12.9 mV with 16/4 um common-gate devices) but leave the change within the study's resolution. A longer pair halves the change (0.53 mV at 154/0.2 um, 0.46 mV at 300/0.4 um), because the short pair's offset moves with its drain-source voltage, which grows by about 0.8 V from A to B. The 0.2 um pairs of the candidate study, though, lengthened the nominal delay at A by up to 0.6 ns, so neither change alone brings the row within reach.
 
-The same loss raises the input-referred noise of the sinks, the common-gate devices and the mirror. The comparator's part of input_noise is not measured yet.
+The same loss raises the input-referred noise of the sinks, the common-gate devices and the mirror. Weighted with the STOP shift that a small pulse on vin causes, as case 1 of the second review asks, the comparator's part of input_noise is 0.59 to 1.59 mV rms at the five corners on the schematic (0.909 mV at tt), over the whole 0.5 mV row on its own (Comparator noise weighted by the STOP shift, runs/comparator-noise.md). Less than half of the pair's signal current reaches the mirror, so the devices behind the fold set most of it. The noise bench does not measure it yet.
 
 The pair's n-well adds a well-to-substrate capacitance to the tail node that neither the schematic nor the extraction carries (the kit's extraction adds no well diode). It draws current from the tail as the common source follows the ramp, so the layout must keep the pair's well small.
