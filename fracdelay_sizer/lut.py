@@ -199,43 +199,16 @@ def sweep_pieces(grid):
     return [(drain, gate) for drain in range(len(grid.vds)) for gate in range(len(grid.vgs))]
 
 
-def read_raw(path):
-    """{name: values} of a real ngspice binary raw file with one plot. ngspice wraps some operating-point
-    vectors in i() or v() by their unit, and the wrapper is dropped. spicelib reads the same files several
-    times slower, longer than the sweep itself."""
-    try:
-        content = Path(path).read_bytes()
-    except OSError as error:
-        raise LutError(f"sweep result {path} can't be read: {error.strerror}") from None
-    marker = content.find(b"Binary:\n")
-    if marker < 0:
-        raise LutError(f"sweep result {path} is not a binary raw file")
-    header = content[:marker].decode("ascii", errors="replace").splitlines()
-    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-        flags = fields["Flags"].split()
-    except (KeyError, ValueError):
-        raise LutError(f"sweep result {path} has a garbled header") from None
-    if "complex" in flags or count < 1:
-        raise LutError(f"sweep result {path} is not a real plot of one or more vectors")
-    names = [line.split("\t")[2] for line in header if re.match(r"^\t\d+\t\S+\t", line)]
-    if len(names) != count:
-        raise LutError(f"sweep result {path} names {len(names)} of its {count} vectors")
-    data = content[marker + len("Binary:\n"):]
-    if len(data) != 8 * count * points:
-        raise LutError(f"sweep result {path} holds {len(data)} bytes of values, not {8 * count * points}")
-    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
-    return {re.sub(r"^[iv]\((@.*)\)$", r"\1", name): values[:, index] for index, name in enumerate(names)}
-
-
 def read_sweep(path, grid, device, drain_piece, gate_piece):
     """One piece of one VSB plane: arrays of shape (lengths, VDS values of the piece, VGS values of the piece)
     for every quantity, from an ngspice binary raw file."""
     vgs, vds = piece_values(grid.vgs[gate_piece]), piece_values(grid.vds[drain_piece])
     sign = polarity(device)
     names = [f"@n.xl{index}.{model(device)}[{name}]" for index in range(len(grid.lengths_um)) for name in OPERATING]
-    vectors = read_raw(path)
+    try:
+        vectors = ngspice.read_raw(path)
+    except ngspice.SimulationError as error:
+        raise LutError(f"sweep result: {error}") from None
     for name in ("v(g)", "v(d)", *names):
         if name not in vectors:
             raise LutError(f"sweep result {path} has no vector {name}")

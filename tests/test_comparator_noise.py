@@ -340,3 +340,10 @@ def test_noise_run_without_spectra_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(study.ngspice, "run", lambda deck, folder: {"stop_op": 0.6, "onoise_total": 1.0})
     with pytest.raises(Error, match="spectra.raw is missing"):
         study.spectrum(Corner(), tmp_path, 0.4, 5e-3, tmp_path)
+
+
+@pytest.mark.parametrize("names, rows", [(["time"], [[0], [1e-9]]), (["time", "v(stop)"], [[0, 1.0]])])
+def test_raw_file_of_one_point_or_one_vector_fails(tmp_path, names, rows):
+    path = write_raw(tmp_path / "case.raw", names, rows)
+    with pytest.raises(Error, match="two or more"):
+        study.read_raw(path)

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from fracdelay_sizer import kit, lut
+from fracdelay_sizer import kit, lut, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = lut.Grid(vgs=((0.0, 0.4, 0.2), (0.5, 1.4, 0.3)), vds=((0.1, 0.3, 0.2), (0.6, 1.2, 0.3)),
@@ -519,7 +519,7 @@ def write_sweep(folder, vectors, fields=None, binary=True):
 def test_raw_file_is_read_point_by_point(tmp_path):
     path = write_sweep(tmp_path, {"v(v-sweep)": [0.0, 0.5, 1.0], "i(@n.xl0.nsg13_lv_nmos[ids])": [1.0, 2.0, 3.0],
                                   "v(@n.xl0.nsg13_lv_nmos[vth])": [0.4, 0.5, 0.6]})
-    vectors = lut.read_raw(path)
+    vectors = ngspice.read_raw(path)
     assert list(vectors) == ["v(v-sweep)", "@n.xl0.nsg13_lv_nmos[ids]", "@n.xl0.nsg13_lv_nmos[vth]"]
     assert vectors["@n.xl0.nsg13_lv_nmos[ids]"].tolist() == [1.0, 2.0, 3.0]
     assert vectors["@n.xl0.nsg13_lv_nmos[vth]"][2] == 0.6
@@ -608,7 +608,7 @@ def test_sweep_of_another_piece_fails(tmp_path):
 
 
 def test_missing_sweep_file_fails(tmp_path):
-    with pytest.raises(lut.LutError, match="sweep result .*sweep_0_3.raw can't be read: No such file"):
+    with pytest.raises(lut.LutError, match="sweep result: raw file .*sweep_0_3.raw is missing"):
         lut.read_sweep(tmp_path / "sweep_0_3.raw", GRID, REQUEST.device, 1, 1)
 
 
@@ -630,8 +630,8 @@ def test_sweep_that_is_not_a_raw_file_fails(tmp_path):
                                              ({"No. Variables": None}, "has a garbled header"),
                                              ({"No. Points": None}, "has a garbled header"),
                                              ({"Flags": None}, "has a garbled header"),
-                                             ({"Flags": "complex"}, "is not a real plot"),
-                                             ({"No. Variables": "0"}, "is not a real plot"),
+                                             ({"Flags": "complex"}, "holds complex values, not real ones"),
+                                             ({"No. Variables": "0"}, "holds no vectors"),
                                              ({"No. Variables": "58"}, "names 59 of its 58 vectors"),
                                              ({"No. Points": "13"}, "holds 5664 bytes of values, not 6136")])
 def test_garbled_sweep_header_fails(tmp_path, fields, message):

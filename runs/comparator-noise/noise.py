@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fracdelay_sizer import benches, kit, ngspice, noise, paper, sizing
+from fracdelay_sizer import benches, kit, measure, ngspice, noise, paper, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = {
@@ -56,27 +56,14 @@ class ComparatorNoiseError(RuntimeError):
 
 def read_raw(path):
     """Variable names and data rows of an ngspice binary raw file with real values."""
-    path = Path(path)
-    if not path.is_file():
-        raise ComparatorNoiseError(f"raw file {path} is missing")
-    content = path.read_bytes()
-    head, marker, body = content.partition(b"Binary:\n")
-    if not marker:
-        raise ComparatorNoiseError(f"raw file {path} has no binary section")
     try:
-        lines = head.decode("ascii").splitlines()
-        fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split("\t")[2] for index in range(count)]
-    except (UnicodeDecodeError, KeyError, ValueError, IndexError):
-        raise ComparatorNoiseError(f"raw file {path} has a garbled header") from None
-    if fields.get("Flags") != "real":
-        raise ComparatorNoiseError(f"raw file {path} holds {fields.get('Flags')!r} values, not real ones")
-    if count < 2 or points < 2 or len(body) != 8 * count * points:
-        raise ComparatorNoiseError(f"raw file {path} should hold {points} points of {count} variables "
-                                   f"({8 * count * points} bytes), and holds {len(body)} bytes")
-    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+        vectors = ngspice.read_raw(path)
+    except ngspice.SimulationError as error:
+        raise ComparatorNoiseError(str(error)) from None
+    names = list(vectors)
+    data = np.column_stack([vectors[name] for name in names])
+    if len(names) < 2 or data.shape[0] < 2:
+        raise ComparatorNoiseError(f"raw file {path} should hold two or more points of two or more variables")
     if not np.all(np.isfinite(data)):
         raise ComparatorNoiseError(f"raw file {path} holds values that are not finite")
     return names, data
@@ -98,13 +85,10 @@ def vectors(path, wanted):
 
 def rising_time(time, values, level, after):
     """First instant after a given time at which the values rise through a level, interpolated linearly."""
-    start = np.searchsorted(time, after)
-    hits = np.nonzero((values[start:-1] < level) & (values[start + 1:] >= level))[0]
-    if hits.size == 0:
-        raise ComparatorNoiseError(f"the waveform never rises through {level:.4g} V after {after * 1e9:.3f} ns")
-    index = start + hits[0]
-    share = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    try:
+        return measure.rising_crossing(time, values, level, after)
+    except measure.MeasureError as error:
+        raise ComparatorNoiseError(str(error)) from None
 
 
 def stop_shift(reference, shifted, level, after):

@@ -170,7 +170,7 @@ def simulate_cycle(cell_text, folder, inputs, corner):
                        params=(folder / "params.spice").resolve(), netlist=(folder / "cell.spice").resolve(),
                        end=end + values["t_edge"], saves=saves(devices))
     ngspice.run(deck, folder, "fingers")
-    waves = lut.read_raw(folder / "fingers.raw")
+    waves = ngspice.read_raw(folder / "fingers.raw")
     if "time" not in waves:
         raise StudyError(f"{folder / 'fingers.raw'} has no time vector")
     return devices, waves

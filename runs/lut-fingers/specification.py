@@ -55,7 +55,7 @@ def slope_mv_per_decade(vgs, current):
 def simulate(device, vds, folder):
     """|VGS| and |id| per um of width for each of WIDTHS_UM."""
     ngspice.run(deck(device, vds), folder, "transfer")
-    waves = lut.read_raw(Path(folder) / "transfer.raw")
+    waves = ngspice.read_raw(Path(folder) / "transfer.raw")
     model = lut.model(device)
     vgs = np.abs(waves["v(g)"])
     return vgs, [np.abs(waves[f"@n.x{index}.{model}[ids]"]) / width for index, width in enumerate(WIDTHS_UM)]

@@ -55,7 +55,7 @@ def sweep(device, folder):
         where = Path(folder) / f"{device}_{plane}"
         ngspice.run(deck(device, vsb), where, "widths")
         for number in range(len(VDS)):
-            waves = lut.read_raw(where / f"sweep_{number}.raw")
+            waves = ngspice.read_raw(where / f"sweep_{number}.raw")
             for index, (width, length) in enumerate(itertools.product(WIDTHS_UM, LENGTHS_UM)):
                 for position, name in enumerate(COMPARED):
                     wave = np.abs(waves[f"@n.x{index}.{lut.model(device)}[{name}]"])
