@@ -104,6 +104,9 @@ def bias_at(table, finger_um, length_um, current, vds=None, vsb=0.0):
         if excess(high) < 0:
             raise SizingError(f"{table.name}: a {finger_um:g}/{length_um:g} um finger carries less than {current:.3g} A "
                               f"at VGS {high:g} V")
+        if excess(low) > 0:
+            raise SizingError(f"{table.name}: a {finger_um:g}/{length_um:g} um finger leaks more than {current:.3g} A "
+                              f"at VGS {low:g} V")
         vgs = brentq(excess, low, high, xtol=1e-7)
         drain = vgs if vds is None else vds
         values = {name: float(value) for name, value in table.at(finger_um, length_um, vgs, max(drain, table.bounds["vds"][0]), vsb).items()}

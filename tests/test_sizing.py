@@ -261,6 +261,11 @@ def test_bias_beyond_the_largest_current_fails(corners):
         sizing.bias_at(TABLES("sg13_lv_nmos", corners[0]), 0.3, 8.0, 1e-3, 0.3, 0.0)
 
 
+def test_bias_below_the_leakage_fails(corners):
+    with pytest.raises(sizing.SizingError, match="leaks more than 1e-18 A"):
+        sizing.bias_at(TABLES("sg13_lv_nmos", corners[0]), 5.0, 0.13, 1e-18, 0.6, 0.0)
+
+
 def test_saturation_voltage_is_twice_i_over_gm():
     assert sizing.saturation_voltage(1e-6, 20e-6) == pytest.approx(0.1)
 
