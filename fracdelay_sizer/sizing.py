@@ -361,7 +361,8 @@ def size_ramp(inputs, corners, tables):
     filter_resistance = step("bias filter resistor", "R_f = 1 / (2 pi f_p C_2)",
                              1 / (2 * math.pi * choice["filter_pole_hz"] * decoupling), "ohm",
                              "M5's noise reaches M4 only below the pole, which M4's gate capacitance lowers further, and "
-                             "the filter settles within a few microseconds of power-up")
+                             "with the reference's resistance its time constant of about 2 us sets the wake-up, about "
+                             "17 us (tt) to 23 us (ss_cold) after the supply starts to rise (Ramp wake-up after power-up)")
 
     # Noise at B, term by term at every corner, from the tables' operating points
     noise = {corner.name: ramp_noise(biases[corner.name], corner, units, unit_resistance, filter_resistance, decoupling,
